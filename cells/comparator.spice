@@ -11,13 +11,13 @@ xinn xr inn tail vss sg13_lv_nmos w=4u l=0.75u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xrefp xr refp tail vss sg13_lv_nmos w=4u l=0.75u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xinp
 
 * KICK COMPENSATION
-* The input devices draw about 10 fC from each gate when the tail falls. On a ladder tap that moves the
-* threshold pair off the signal's common mode and scales the threshold, so each gate gets a dummy whose
-* channel vanishes on the same clock edge and returns most of that charge.
-xcinp clk inp clk vss sg13_lv_nmos w=2u l=0.75u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gives back the charge that xinp draws as the tail falls
-xcinn clk inn clk vss sg13_lv_nmos w=2u l=0.75u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xcinp
-xcrefp clk refp clk vss sg13_lv_nmos w=2u l=0.75u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xcinp
-xcrefn clk refn clk vss sg13_lv_nmos w=2u l=0.75u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xcinp
+* The input devices draw about 10 fC from each gate when the tail falls. On a ladder tap that moves
+* the threshold pair off the signal's common mode, so the rising clock puts a similar charge back on
+* each gate through a small MIM capacitor. Dummy devices did the same within 1 mV at every corner.
+xkinp clk inp cap_cmim w=2.3u l=2.3u ; 8 fF, 1.2 V of clock swing against the 10 fC
+xkinn clk inn cap_cmim w=2.3u l=2.3u ; as xkinp
+xkrefp clk refp cap_cmim w=2.3u l=2.3u ; as xkinp
+xkrefn clk refn cap_cmim w=2.3u l=2.3u ; as xkinp
 
 * TAIL
 xtail tail clk foot vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 1.2 ns at 1 mV at ss_cold
@@ -30,6 +30,8 @@ xpl outl outr vdd vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.
 xpr outr outl vdd vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xpl
 
 * RESET
+* xl and xr must be reset as well. Left to recharge through xnl and xnr, the side that fell
+* starts the next decision about 50 mV lower, which gives 34 mV of hysteresis.
 xrol outl clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; precharges within a few ns at ss_cold
 xror outr clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xrol
 xrxl xl clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears the memory of the last decision
@@ -40,20 +42,18 @@ xhor outr pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * OUTPUT BUFFERS
 * Both buffers are in the same state whenever the comparator evaluates, so the load on outl and outr
 * no longer depends on the last decision. A state-dependent load here gave 30 mV of hysteresis.
-xbsp set outl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives one latch gate pair
+xbsp set outl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives one latch gate
 xbsn set outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xbsp
 xbrp reset outr vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as xbsp
 xbrn reset outr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xbsp
 
 * SET-RESET LATCH
-xnop1 outp reset np1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a few fF and a bridge, 0.2 ns
-xnop2 np1 outn np2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xnop1
-xnop3 np2 pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xnop1
-xnon1 outp reset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xnop1
-xnon2 outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xnop1
-xnon3 outp pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds outp low, outn high in power-down
-xnnp1 outn set nn1 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; as xnop1
-xnnp2 nn1 outp vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; as xnop1
-xnnn1 outn set vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xnop1
-xnnn2 outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xnop1
+* A ratioed latch: set and reset pull one side low against the weak cross-coupled pair.
+xqpp outp outn vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; weak enough for xqs and xqr to overpower at ss_cold
+xqpn outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the state through the reset
+xqnp outn outp vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; as xqpp
+xqnn outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xqpn
+xqs outn set vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 times xqnp
+xqr outp reset vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xqs
+xqd outp pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; outp low, outn high in power-down
 .ends

@@ -18,9 +18,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Tail kickback put -41 mV on the +Vref/8 threshold.** The tail fall pulled about 10 fC from each input gate and knocked the ladder taps down by 140 mV. Fix: a dummy device on each input whose channel vanishes on the same clock edge, and 600 fF of MIM on each tap.
 - **30 mV of hysteresis.** The set-reset latch loaded the two StrongARM outputs differently after each decision. Fix: an inverter on each output ahead of a NOR latch.
 - **A grounded-source variant toggled every cycle over a 15 mV band.** Its input devices sat in triode with too little gain. It was dropped.
+- **34 mV of hysteresis without the reset of xl and xr.** Left to recharge through the regeneration pair, the node on the side that fell started the next decision about 50 mV below the other one, which favours the same decision again. Fix: the reset devices stay.
+- **Threshold error of -3.6 mV without kick compensation.** With the dummy devices simply removed, the tail kick pulled the tap pair 12 mV down in common mode at tt. Fix: an 8 fF MIM capacitor from the clock onto each input gate, which holds the threshold within 1 mV of the dummy devices at every corner.
 - **A single-finger 40 um PMOS modelled weaker than a 20 um one.** Fix: four fingers.
 - **1.73 V across a bootstrap device at ff_hot.** The bottom plate dipped to -0.45 V at turn-on. Fix: a start NMOS that lifts the bottom plate, and a weaker pull-off device.
-- **Leaner comparator and bootstrap lowered the SNDR to 40.0 dB at tt.** A comparator of 21 devices (kick capacitors in place of the dummy devices, no reset of the internal nodes, a smaller latch) and a bootstrap of 12 devices cut the CPU time of a converter cycle by 22 %. In the sine at tt the record still held 0.64 LSB rms of error with the first sample of each segment left out, against 0.31 LSB with the present cells. The cause was not found in the time available, so the leaner cells were not adopted.
+- **Leaner comparator and bootstrap lowered the SNDR to 40.0 dB at tt.** A comparator of 21 devices (kick capacitors in place of the dummy devices, no reset of the internal nodes, a smaller latch) and a bootstrap of 12 devices cut the CPU time of a converter cycle by 22 %, but the sine at tt held 0.64 LSB rms of error against 0.31 LSB. The comparator, rebuilt from this description one change at a time (26 devices with all three), holds the cause in its memory. A threshold search preceded in every other cycle by a decision on +-400 mV of input moved by 34 mV between the two signs without the reset of xl and xr, by 25 mV with a set-reset latch of NAND gates straight on outl and outr, and by 66 mV with both (tt, 56 mV at ss_cold), against 0.6 mV for the 36-device cell. The memory always favours the last decision, and 66 mV is more than the whole 62.5 mV redundancy of a stage. The kick capacitors were harmless: the threshold stayed within 1 mV of the dummy devices at tt, ss_cold and ff_hot. The bootstrap of 12 devices was not examined again. Fix: the comparator keeps the reset of xl and xr and the output buffers, and takes the kick capacitors and a ratioed latch, 29 devices in place of 36.
 - **Bootstrap droop of 20 mV/us.** Leakage of the gate pull-down. Fix: a stacked pull-down, now 9 mV/us. Longer devices made it worse, because the threshold falls with length on this kit.
 
 ## Arrays
