@@ -1,6 +1,7 @@
 deltasigma: stages 1 and 2 in the calibration test loop for 128 cycles, quarter-scale DC input
 
 .include ../cells/front.spice
+.include initial_state.spice
 
 * ACCURACY
 * A 128-cycle run cannot be split, and at reltol=1e-3 runs stopped with 'timestep too small'
@@ -26,23 +27,30 @@ vinnsrc innsrc 0 0.475
 rinn innsrc vinn 50
 
 * CLOCK AND CONTROLS
+* The request rises with the reset release, so the synchroniser raises cal on the
+* third clock fall (250 ns) and the loop starts from the set initial state.
 vclk clksrc 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
 rclk clksrc clk 50
 vpd pdsrc 0 0
 rpd pdsrc pd 50
 vrst rstsrc 0 pwl(0 0 20n 0 20.5n {vddd})
 rrst rstsrc rstb 50
-vreq reqsrc 0 pwl(0 0 300n 0 300.5n {vddd})
+vreq reqsrc 0 pwl(0 0 20n 0 20.5n {vddd})
 rreq reqsrc calreq 50
 
 * STAGES 1 AND 2 OF THE CONVERTER, STAGE 3 INPUT AS LOAD
-* Stage 3 and the flash take no part in the loop, so their codes are held at zero.
-vlow low 0 0
-xloop vdd vddd 0 vinp vinn vrefp vrefn vcm clk pd rstb calreq d0 d1 d2 d3 d4 d5 d6 d7 busy
-+ r2p r2n p1 p2 p1e p1eb p2eb vcmi ib3 low low low low low low low low low front
-xl3p r2p 0 cap_cmim w=10u l=10u
-xl3n r2n 0 cap_cmim w=10u l=10u
-xdiode3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Stage 3 and the flash take no part in the loop, so their codes are held at zero. The
+* wrapper keeps the instance names of the converter (xadc.xfront), so the initial state
+* reaches the same nodes as in the converter benches.
+.subckt loop vdd vddd vss vinp vinn vrefp vrefn vcm clk pd rstb calreq d0 d1 d2 d3 d4 d5 d6 d7 busy
+xfront vdd vddd vss vinp vinn vrefp vrefn vcm clk pd rstb calreq d0 d1 d2 d3 d4 d5 d6 d7 busy
++ r2p r2n p1 p2 p1e p1eb p2eb vcmi ib3 vss vss vss vss vss vss vss vss vss front
+xl3p r2p vss cap_cmim w=10u l=10u
+xl3n r2n vss cap_cmim w=10u l=10u
+xdiode3 ib3 ib3 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends loop
+
+xadc vdd vddd 0 vinp vinn vrefp vrefn vcm clk pd rstb calreq d0 d1 d2 d3 d4 d5 d6 d7 busy loop
 cl0 d0 0 10f
 cl1 d1 0 10f
 cl2 d2 0 10f
@@ -53,13 +61,14 @@ cl6 d6 0 10f
 cl7 d7 0 10f
 clb busy 0 10f
 
-* The run starts from zero charge everywhere (uic), as the operating point of the
-* converter does not converge, and the request waits for three cycles of warm-up.
+* The operating point of the converter does not converge, so the run starts from the
+* initial state (uic).
 .control
-save v(xloop.cal) v(xloop.sb0) v(xloop.sb1) v(xloop.t20) v(xloop.t21) v(xloop.t22) v(xloop.t23) v(xloop.t24) v(xloop.t25) v(xloop.r1p) v(xloop.r1n)
-tran 0.5n 13.6u uic
-linearize v(xloop.cal) v(xloop.sb0) v(xloop.sb1) v(xloop.t20) v(xloop.t21) v(xloop.t22) v(xloop.t23) v(xloop.t24) v(xloop.t25) v(xloop.r1p) v(xloop.r1n)
-let state = v(xloop.r1p) - v(xloop.r1n)
-wrdata loop.txt v(xloop.cal) v(xloop.sb0) v(xloop.sb1) v(xloop.t20) v(xloop.t21) v(xloop.t22) v(xloop.t23) v(xloop.t24) v(xloop.t25) state
+save v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n)
+tran 0.5n 13.2u 0 5n uic
+rusage all
+linearize v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n)
+let state = v(xadc.xfront.r1p) - v(xadc.xfront.r1n)
+wrdata loop.txt v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) state
 .endc
 .end

@@ -129,6 +129,11 @@ proc post::deltasigma {folder vddd} {
         error "cal rises [llength $rises] times, and one run is expected"
     }
     set begin [lindex $rises 0]
+    set falls [crossings $rows 1 $threshold fall]
+    set end [expr {$begin + ($decode::cycles + 1) * $period}]
+    if {[llength $falls] != 1 || abs([lindex $falls 0] - $end) > 0.05 * $period} {
+        error "cal falls at {$falls}, and one fall at $end is expected"
+    }
     set levels {}
     for {set cycle 1} {$cycle <= $decode::cycles} {incr cycle} {
         set time [expr {$begin + ($cycle + 0.25) * $period}]
@@ -150,7 +155,7 @@ proc post::deltasigma {folder vddd} {
     set swing 0.0
     foreach row $rows {
         set time [lindex $row 0]
-        if {$time >= $begin && $time <= $begin + ($decode::cycles + 1) * $period} {
+        if {$time >= $begin && $time <= $end} {
             set swing [expr {max($swing, abs([lindex $row 19]))}]
         }
     }

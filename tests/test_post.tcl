@@ -94,8 +94,8 @@ code_record [file join $path dout.txt] $codes
 lassign [post::wake $path 1.2 200e-9] name value
 check wake_late_excursion [near $value 0.85 1e-6] $value
 
-# DELTA-SIGMA: an ideal loop with cs/cf = 1/3, run starting at 350 ns
-proc loop_record {path vin {swap 0}} {
+# DELTA-SIGMA: an ideal loop with cs/cf = 1/3, cal raised on the clock fall at 250 ns
+proc loop_record {path vin {swap 0} {start 250} {stop 13200}} {
     set x 0.0
     set levels {}
     set states {}
@@ -108,10 +108,10 @@ proc loop_record {path vin {swap 0}} {
         lappend states $x
     }
     set lines {}
-    for {set step 0} {$step <= 13600} {incr step} {
+    for {set step 0} {$step <= $stop} {incr step} {
         set time [expr {$step * 1e-9}]
-        set cycle [expr {int(floor(($step - 350) / 100.0))}]
-        set cal [expr {$step >= 350 && $step < 350 + 129 * 100 ? 1.2 : 0.0}]
+        set cycle [expr {int(floor(($step - $start) / 100.0))}]
+        set cal [expr {$step >= $start && $step < $start + 129 * 100 ? 1.2 : 0.0}]
         lassign {0 0} high low
         if {$cycle >= 1 && $cycle <= 128} {
             lassign [lindex $levels [expr {$cycle - 1}]] high low
@@ -123,7 +123,7 @@ proc loop_record {path vin {swap 0}} {
             lappend row $time [expr {$state > $edge ? 1.2 : 0.0}]
         }
         set now [expr {$cycle >= 1 && $cycle <= 128 ? [lindex $states [expr {$cycle - 1}]] : ($cycle > 128 ? $state : 0.0)}]
-        lappend row $time [expr {$step == 9000 ? -0.4 : $now}]
+        lappend row $time [expr {$step == 9000 ? -0.4 : ($step == 200 ? 0.45 : $now)}]
         lappend lines [join $row " "]
     }
     write $path $lines
@@ -136,6 +136,7 @@ check loop_swing [expr {$swing_name eq "swing_v" && abs($swing - 0.4) < 1e-12}] 
 set quantised [expr {$final > 0.0625 ? 0.125 : ($final > -0.0625 ? 0.0 : -0.125)}]
 set expected [expr {($quantised - $final) / (128 / 3.0) * 100.0}]
 check loop_known_answer [near $value $expected 1e-9] "$value against $expected"
+set expected_quarter $expected
 check loop_within_quantisation [expr {abs($value) < 0.2}] $value
 set final [loop_record [file join $path loop.txt] 0.23]
 lassign [post::deltasigma $path 1.2] - - name value
@@ -145,8 +146,31 @@ check loop_other_input [near $value $expected 1e-9] "$value against $expected (f
 set final [loop_record [file join $path loop.txt] -0.1]
 lassign [post::deltasigma $path 1.2] - - name value
 check loop_negative_input [expr {abs($value - 0.0) > 30.0}] "input -0.1 V decoded against +0.25 V: $value"
+loop_record [file join $path loop.txt] 0.25 0 350 13600
+lassign [post::deltasigma $path 1.2] - - name value
+check loop_later_start [near $value $expected_quarter 1e-9] "$value against $expected_quarter"
+loop_record [file join $path loop.txt] 0.25 0 250 13100
+check loop_cut_record [catch {post::deltasigma $path 1.2}]
+loop_record [file join $path loop.txt] 0.25 0 -100 13200
+check loop_no_rise [catch {post::deltasigma $path 1.2}]
+loop_record [file join $path loop.txt] 0.25
+set handle [open [file join $path loop.txt]]
+set lines [split [string trim [read $handle]] "\n"]
+close $handle
+set row [lindex $lines 8000]
+write [file join $path loop.txt] [lreplace $lines 8000 8000 [lreplace $row 1 1 0.0]]
+check loop_second_run [catch {post::deltasigma $path 1.2}]
+set short {}
+foreach line $lines {
+    if {[lindex $line 0] >= 13.05e-6} {set line [lreplace $line 1 1 0.0]}
+    lappend short $line
+}
+write [file join $path loop.txt] $short
+check loop_early_fall [catch {post::deltasigma $path 1.2} message] $message
 write [file join $path loop.txt] {"0 0 0"}
 check loop_garbled [catch {post::deltasigma $path 1.2}]
+file delete [file join $path loop.txt]
+check loop_missing [catch {post::deltasigma $path 1.2}]
 
 file delete -force [file join [pwd] build test_post]
 puts "$passed passed, $failed failed"

@@ -96,6 +96,8 @@ where d[k] = sb0 + sb1 - 1 is the loop DAC level in {-1, 0, +1}. The two S bits 
 
 with xN the final state that stage 2 reads.
 
+The six stage-1 comparators take no part in the loop, because the loop DAC bits replace their decisions in mdac1. They are held in power-down while cal is high, by a kit OR gate of pd and cal on their pd input in stage 1. Their clock input is not gated, so the comparator clock path of conversion is unchanged.
+
 ### Rules for the calibration still to be built
 
 - After any wake the converter converts at once with the last valid weights, or the nominal ones. An unfinished calibration resumes only when it is requested again, and a busy output shows a running calibration.

@@ -42,3 +42,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Settling never reached 0.1 % before the end of p2.** Stage 2 opens its top plates on p2e, 1.6 ns before p2 falls, and kicks the stage-1 output. Fix: the settling window ends where stage 2 samples, on the fall of p2e.
 - **SNDR 37.7 dB at ss_cold, short of the 38 dB row.** The errors are 2 to 3 LSB and sit next to the stage-1 sub-ADC thresholds (codes near 80, 112, 176 and 208). The DC gain of ota1 is not the cause: a scratch DC sweep at ss_cold (ota1 alone, its CMFB nodes held by bench sources as in the offset bench, not kept in the project) shows a gain above 1000 up to 0.5 V of differential output, a gain error of 0.5 % in stage 1. Static settling near a threshold is not the cause either: in scratch copies of the settle bench at ss_cold, a DC input 0.5 mV above the +Vref/8 threshold and one of 100 mV left residue errors of -3 and +6 mV at the fall of p2e, 0.2 and 0.4 LSB at the input. The dynamic effects of the 4.5 MHz input remain to be checked: the aperture between the sub-ADC comparators and the bootstrapped array switches, and residue over-range. Not yet mended, and listed as open.
 - **Measures of source currents found no vector.** A `.meas` on `i(vvdd)` fails once the control section saves only some vectors. Fix: the power measures run in the control section.
+
+## Benches
+
+- **"no such vector" after a second `linearize`.** `linearize` makes a new plot that holds only the vectors it was given, so a second `linearize` in the same control section found none of the others. Fix: `setplot tran1` before each further `linearize`.
+- **"no such vector" for a node at a subcircuit port.** A net that leaves a subcircuit through a port takes the name of the net outside it, so `v(xloop.vcmi)` did not exist while `v(vcmi)` did. Fix: port nets are probed by their outer name, and the initial-state file names them so (xadc.vcmi, xadc.r2p).
