@@ -39,10 +39,10 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | startup, supply ramp | startup.start_ns | <= 1000 ns | 76.5 | 82.4 | 0 (within 5 % before the ramp reaches 90 %) |
 | threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.7 to +19.4 (mean +1.9) | | |
 | (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 4.0, -7.2 to +9.7 | | |
-| deltasigma_swing, deltasigma_decode | deltasigma | | outside CI, open | | |
+| deltasigma_swing, deltasigma_decode | deltasigma | | in CI, over its time-out, open | | |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
-The sine misses the 38 dB row at ss_cold by 0.27 dB. The errors sit next to the stage-1 sub-ADC thresholds, and the cause is not yet mended. The delta-sigma test loop (deltasigma_swing, deltasigma_decode) needs more than an hour of CPU a corner and is not run in CI. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
+The sine misses the 38 dB row at ss_cold by 0.27 dB. The errors sit next to the stage-1 sub-ADC thresholds, and the cause is not yet mended. The delta-sigma test loop (deltasigma_swing, deltasigma_decode) now runs in CI from a set initial state, but it needs more than its 35-minute time-out a corner, and its precharge leaves the integrator state at about 0.1 V at ss_cold. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
 
 ## Tools
 

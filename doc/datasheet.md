@@ -40,7 +40,7 @@ All figures are from the schematic with estimated wire loads, made by `signoff r
 | startup, supply ramp | startup.start_ns | <= 1000 ns | 76.5 | 82.4 | 0 (within 5 % before the ramp reaches 90 %) |
 | threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.7 to +19.4 (mean +1.9) | | |
 | (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 4.0, -7.2 to +9.7 | | |
-| deltasigma_swing, deltasigma_decode | deltasigma | | outside CI, open | | |
+| deltasigma_swing, deltasigma_decode | deltasigma | | in CI, over its time-out, open | | |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
 The spectrum of the sine at the typical corner, from the same run:
@@ -79,13 +79,27 @@ The CPU minutes below were read from the process table every 20 s during the run
 | startup | 0.7 CPU-min | 0.7 CPU-min | 0.6 CPU-min |
 | stb | under 0.1 CPU-min | under 0.1 CPU-min | under 0.1 CPU-min |
 | offset, each of 16 samples | under 0.1 CPU-min | | |
-| deltasigma (outside CI, reltol 5e-4) | more than 50 CPU-min | more than 50 CPU-min | more than 50 CPU-min |
+| deltasigma (outside CI then, reltol 5e-4) | more than 50 CPU-min | more than 50 CPU-min | more than 50 CPU-min |
 
 The whole run took 400 CPU-minutes and 56 minutes of wall time, of which about 23 minutes were shared with three delta-sigma runs outside CI. On 8 free cores it needs at least 50 minutes, over the 45-minute budget. The sine segments set that length.
+
+### Test loop
+
+The test loop was measured at tt on a short record that ends 10 cycles after cal rises, with `rusage all`. The first run is the earlier deck, which waits three cycles before the request. The load time depends on how busy the machine was, so the counts are the measure.
+
+| Deck | Settings | Time points | Rejected | Iterations | Load time |
+|---|---|---|---|---|---|
+| zero charge, request after three cycles (15.5 cycles) | present | 10516 | 2365 | 37426 | 809 s |
+| set initial state, request at reset (12.5 cycles) | present | 8359 | 1820 | 29770 | 468 s |
+| as above, stage-1 comparators idle in calibration | present | 8359 | 1936 | 29330 | 468 s |
+| as above | candidate | 4589 | 1285 | 19051 | 273 s |
+| as above, without the deck's reltol 5e-4 | candidate | 3178 | 765 | 15045 | 215 s |
+
+The present settings are gear with reltol 1e-3 and the default maximum step (0.5 ns here). The candidate is `method=trap reltol=1e-3 klu` with a 5 ns maximum step, and `xtrtol=3` stays in both. Every run holds the deck's reltol 5e-4 unless noted. Idling the comparators saves 1.5 % of the iterations and no time points, because their edges fall on the phase edges of the other blocks.
 
 ## Notes
 
 - Every figure comes from the schematic with estimated wire loads. Nothing is drawn yet, so no figure is extracted.
 - ngspice simulates no noise in a transient, so the sine and the settling runs are noiseless. The sampled kT/C noise is 0.2 mV rms differential at 200 fF a side, against 1.1 mV of quantization noise.
-- The whole-converter benches start from zero charge, because the operating point of the whole converter does not converge, and drop their first samples. The 64-sample record is converted in four segments of 16 samples at once, each after five warm-up samples, and the codes are put together in record order. A segment that stops with 'timestep too small' runs once more with reltol 5e-4. The digital block answers each clock edge after 200 ps.
+- The whole-converter benches start from zero charge, because the operating point of the whole converter does not converge, and drop their first samples. The test loop starts instead from a set initial state of the bias and of both amplifiers' bias and common-mode nodes, with levels written as lines in vdd, and its request rises with the reset release, so cal rises on the third clock fall. The 64-sample record is converted in four segments of 16 samples at once, each after five warm-up samples, and the codes are put together in record order. A segment that stops with 'timestep too small' runs once more with reltol 5e-4. The digital block answers each clock edge after 200 ps.
 - The loop-gain bench places each amplifier in a replica of its amplify-phase network: the same MIM half units, a kit NMOS as the feedback switch with its gate held one vdd above the output common mode, and the comparator inputs as capacitors.

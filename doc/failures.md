@@ -37,10 +37,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **No operating point.** Gmin stepping, source stepping and the transient operating point all fail for the whole converter, in power-down too. Fix: the converter benches start from zero charge (`uic`) and drop the first samples.
 - **94 s of CPU per clock cycle at ss_cold.** With reltol 1e-4, and trtol forced to 1 by XSPICE, a 64-sample record would take close to two hours. Fix: reltol 1e-3, `set xtrtol=3`, and the record converted in four segments at once.
-- **"timestep too small" 2 ns after a clock edge.** Runs of the whole converter stop now and then with a step of 1e-21 s and no node named, always about 2 ns after a clock edge, where the delayed phase (p2 or p1) falls and every bootstrapped switch of that phase opens. With `xtrtol=7` at least one of the four sine segments stopped in each of four runs at tt and ss_cold, and the delta-sigma loop stopped at tt and ss_cold. With `xtrtol=3` one segment in twelve stopped (ss_cold, 1.40 us). Raising the digital block's output delay from 20 ps to 200 ps, about a kit flip-flop's clock-to-output delay, carried the stopped ss_cold segment through at `xtrtol=3`, but did not cure `xtrtol=7`. The cause is still open. The benches run with `xtrtol=3`, a sine segment that stops runs once more with reltol 5e-4, and the delta-sigma bench runs at reltol 5e-4.
+- **"timestep too small" 2 ns after a clock edge.** Runs of the whole converter stop now and then with a step of 1e-21 s and no node named, always about 2 ns after a clock edge, where the delayed phase (p2 or p1) falls and every bootstrapped switch of that phase opens. With `xtrtol=7` at least one of the four sine segments stopped in each of four runs at tt and ss_cold, and the delta-sigma loop stopped at tt and ss_cold. With `xtrtol=3` one segment in twelve stopped (ss_cold, 1.40 us). Raising the digital block's output delay from 20 ps to 200 ps, about a kit flip-flop's clock-to-output delay, carried the stopped ss_cold segment through at `xtrtol=3`, but did not cure `xtrtol=7`. The cause is still open. The benches run with `xtrtol=3`, a sine segment that stops runs once more with reltol 5e-4, and the delta-sigma bench runs at reltol 5e-4. With `method=trap`, KLU and a 5 ns maximum step, the delta-sigma loop stopped in the same way at reltol 5e-4 at tt (3.10 us) and ss_cold (2.61 us), with a step of 6e-21 s.
 - **The first kept sample of each segment was 4 LSB off.** Three warm-up samples were too few after the zero-charge start. Fix: five warm-up samples.
 - **Settling never reached 0.1 % before the end of p2.** Stage 2 opens its top plates on p2e, 1.6 ns before p2 falls, and kicks the stage-1 output. Fix: the settling window ends where stage 2 samples, on the fall of p2e.
 - **SNDR 37.7 dB at ss_cold, short of the 38 dB row.** The errors are 2 to 3 LSB and sit next to the stage-1 sub-ADC thresholds (codes near 80, 112, 176 and 208). The DC gain of ota1 is not the cause: a scratch DC sweep at ss_cold (ota1 alone, its CMFB nodes held by bench sources as in the offset bench, not kept in the project) shows a gain above 1000 up to 0.5 V of differential output, a gain error of 0.5 % in stage 1. Static settling near a threshold is not the cause either: in scratch copies of the settle bench at ss_cold, a DC input 0.5 mV above the +Vref/8 threshold and one of 100 mV left residue errors of -3 and +6 mV at the fall of p2e, 0.2 and 0.4 LSB at the input. The dynamic effects of the 4.5 MHz input remain to be checked: the aperture between the sub-ADC comparators and the bootstrapped array switches, and residue over-range. Not yet mended, and listed as open.
+- **Test-loop precharge incomplete at ss_cold.** At ss_cold the precharge short across the stage-1 outputs (2 um NMOS and PMOS in mdac1) conducts weakly with the outputs near 0.6 V, and the integrator state falls only from 0.5 V to about 0.1 V within that p1. The initial state x0 therefore follows the conversion before the request, and the first loop states of a run started 3 cycles later differ by 0.16 V. At tt the same comparison agrees within 5 mV. The decode takes x0 as zero, so 0.1 V left on x0 reads as 0.23 % of full scale. Not yet mended, and listed as open.
 - **Measures of source currents found no vector.** A `.meas` on `i(vvdd)` fails once the control section saves only some vectors. Fix: the power measures run in the control section.
 
 ## Benches
