@@ -98,7 +98,7 @@ The test loop was measured at tt on a short record that ends 10 cycles after cal
 
 The present settings are gear with reltol 1e-3 and the default maximum step (0.5 ns here). The candidate is `method=trap reltol=1e-3 klu` with a 5 ns maximum step, and `xtrtol=3` stays in both. Every run holds the deck's reltol 5e-4 unless noted. Idling the comparators saves 1.5 % of the iterations and no time points, because their edges fall on the phase edges of the other blocks.
 
-Per cycle, the present settings take 670 time points and 2,350 iterations (about 44 CPU-s), the 5 ns maximum step alone 520 and 2,000, and the candidate 370 and 1,520 (about 25 CPU-s). A full run of 131 cycles thus needs about 95 CPU-min at the present settings and 55 at the candidate, against a budget of 35 minutes of wall time on a loaded machine. Under the candidate the full runs stopped with 'timestep too small' at tt (3.10 us) and ss_cold (2.61 us). With gear and the 5 ns maximum step the tt run passed 3.10 us without a stop.
+Per cycle, the present settings take 670 time points and 2,350 iterations (about 44 CPU-s), the 5 ns maximum step alone 520 and 2,000, and the candidate 370 and 1,520 (about 25 CPU-s). A full run of 131 cycles thus needs about 95 CPU-min at the present settings and 55 at the candidate, against a budget of 35 minutes of wall time on a loaded machine. Under the candidate the full runs stopped with 'timestep too small' at tt (3.10 us) and ss_cold (2.61 us). With gear and the 5 ns maximum step, runs to 3.3 us passed both points without a stop (tt and ss_cold, 44 and 51 CPU-s a cycle).
 
 ## Notes
 
