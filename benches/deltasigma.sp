@@ -4,9 +4,8 @@ deltasigma: stages 1 and 2 in the calibration test loop for 128 cycles, quarter-
 .include initial_state.spice
 
 * ACCURACY
-* A 128-cycle run cannot be split, and at reltol=1e-3 runs stopped with 'timestep too small'
-* 2 ns after a clock edge, so this bench keeps a tighter reltol.
-.option reltol=5e-4
+* Trapezoidal integration and a 1 ns step limit, as in the sine bench.
+.option method=trap
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -29,7 +28,12 @@ rinn innsrc vinn 50
 * CLOCK AND CONTROLS
 * The request rises with the reset release, so the synchroniser raises cal on the
 * third clock fall (250 ns) and the loop starts from the set initial state.
-vclk clksrc 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
+* The clock has a vertex every 0.25 ns from 1 ns to 3.5 ns after each edge. The waveform
+* is the usual 0.5 ns edge at 50 % duty, but each vertex is a breakpoint, so the solver enters
+* the fall of the delayed phases with short steps. A long step into that fall can fail, and
+* ngspice then retries the OSDI devices from the failed iterate down to its minimum step.
+vclk clksrc 0 pwl(0 0 0.5n {vddd} 1n {vddd} 1.25n {vddd} 1.5n {vddd} 1.75n {vddd} 2n {vddd} 2.25n {vddd} 2.5n {vddd} 2.75n {vddd} 3n {vddd} 3.25n {vddd} 3.5n {vddd}
++ 50n {vddd} 50.5n 0 51n 0 51.25n 0 51.5n 0 51.75n 0 52n 0 52.25n 0 52.5n 0 52.75n 0 53n 0 53.25n 0 53.5n 0 100n 0) r=0
 rclk clksrc clk 50
 vpd pdsrc 0 0
 rpd pdsrc pd 50
@@ -65,7 +69,7 @@ clb busy 0 10f
 * initial state (uic).
 .control
 save v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n)
-tran 0.5n 13.2u 0 5n uic
+tran 0.5n 13.2u 0 1n uic
 rusage all
 linearize v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n)
 let state = v(xadc.xfront.r1p) - v(xadc.xfront.r1n)

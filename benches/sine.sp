@@ -2,6 +2,11 @@ sine: coherent 64-sample sine at -1 dBFS through the whole converter
 
 .include ../cells/adc.spice
 
+* ACCURACY
+* Trapezoidal integration with a 1 ns step limit needs about 40 % fewer Newton iterations
+* than gear with the 0.5 ns limit. With a 5 ns limit the runs stopped at ss_cold.
+.option method=trap
+
 * The record is converted in segments. A segment starts with its first sample
 * warmup samples ahead of the first one it keeps, and converts samples kept.
 .param first=0 warmup=3 kept=16
@@ -34,7 +39,12 @@ vinnsrc innsrc 0 sin(0.6 {-amp} {fin} 0 0 {phase})
 rinn innsrc vinn 50
 
 * CLOCK AND CONTROLS
-vclk clksrc 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
+* The clock has a vertex every 0.25 ns from 1 ns to 3.5 ns after each edge. The waveform
+* is the usual 0.5 ns edge at 50 % duty, but each vertex is a breakpoint, so the solver enters
+* the fall of the delayed phases with short steps. A long step into that fall can fail, and
+* ngspice then retries the OSDI devices from the failed iterate down to its minimum step.
+vclk clksrc 0 pwl(0 0 0.5n {vddd} 1n {vddd} 1.25n {vddd} 1.5n {vddd} 1.75n {vddd} 2n {vddd} 2.25n {vddd} 2.5n {vddd} 2.75n {vddd} 3n {vddd} 3.25n {vddd} 3.5n {vddd}
++ 50n {vddd} 50.5n 0 51n 0 51.25n 0 51.5n 0 51.75n 0 52n 0 52.25n 0 52.5n 0 52.75n 0 53n 0 53.25n 0 53.5n 0 100n 0) r=0
 rclk clksrc clk 50
 vpd pdsrc 0 0
 rpd pdsrc pd 50
@@ -59,7 +69,7 @@ clb busy 0 10f
 * point of the whole converter does not converge; the warm-up samples cover it.
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) vvdd#branch vvddd#branch vrefpsrc#branch vrefnsrc#branch vcmsrc#branch
-tran 0.5n $&tstop uic
+tran 0.5n $&tstop 0 1n uic
 
 * POWER OVER THE KEPT SAMPLES
 meas tran ivdd avg i(vvdd) from=$&tfirst to=$&tend

@@ -3,9 +3,9 @@ wake: whole converter from a settled power-down, DC input, to the first settled 
 .include ../cells/adc.spice
 
 * ACCURACY
-* A wake run cannot be split or run again inside the bench, and at reltol=1e-3 converter runs
-* stopped now and then with 'timestep too small' 2 ns after a clock edge.
-.option reltol=5e-4
+* A wake run cannot be split or run again inside the bench, so it keeps the tighter reltol
+* that carried it past the 'timestep too small' stops before their cause was mended.
+.option reltol=5e-4 method=trap
 
 .param trelease=200n
 
@@ -30,7 +30,12 @@ vinnsrc innsrc 0 0.55
 rinn innsrc vinn 50
 
 * CLOCK AND CONTROLS
-vclk clksrc 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
+* The clock has a vertex every 0.25 ns from 1 ns to 3.5 ns after each edge. The waveform
+* is the usual 0.5 ns edge at 50 % duty, but each vertex is a breakpoint, so the solver enters
+* the fall of the delayed phases with short steps. A long step into that fall can fail, and
+* ngspice then retries the OSDI devices from the failed iterate down to its minimum step.
+vclk clksrc 0 pwl(0 0 0.5n {vddd} 1n {vddd} 1.25n {vddd} 1.5n {vddd} 1.75n {vddd} 2n {vddd} 2.25n {vddd} 2.5n {vddd} 2.75n {vddd} 3n {vddd} 3.25n {vddd} 3.5n {vddd}
++ 50n {vddd} 50.5n 0 51n 0 51.25n 0 51.5n 0 51.75n 0 52n 0 52.25n 0 52.5n 0 52.75n 0 53n 0 53.25n 0 53.5n 0 100n 0) r=0
 rclk clksrc clk 50
 vpd pdsrc 0 pwl(0 {vddd} {trelease} {vddd} {trelease+0.5n} 0)
 rpd pdsrc pd 50
@@ -53,7 +58,7 @@ clb busy 0 10f
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-tran 0.5n 1.75u uic
+tran 0.5n 1.75u 0 1n uic
 linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 wrdata dout.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc

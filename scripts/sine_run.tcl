@@ -12,7 +12,8 @@ namespace eval sine {
 }
 
 # A deck for one segment: the kit header, the cells, the levels and the bench body.
-# A retry tightens reltol, which moves every time point of the run.
+# A retry runs with gear and the 0.5 ns step limit, the slower settings that never
+# stopped once the clock vertices were in place.
 proc sine::write_segment {root folder index kept {retry 0}} {
     variable warmup
     variable levels
@@ -42,10 +43,13 @@ proc sine::write_segment {root folder index kept {retry 0}} {
         if {[regexp {^\.param first=} $line]} {
             set line ".param first=[expr {$index * $kept}] warmup=$warmup kept=$kept"
         }
-        lappend lines $line
-        if {$retry && $line eq ".control"} {
-            lappend lines "option reltol=5e-4"
+        if {$retry && [regexp {^\.option method=} $line]} {
+            set line ".option method=gear"
         }
+        if {$retry && [regexp {^tran } $line]} {
+            regsub {^(tran \S+ \S+) 0 \S+ uic$} $line {\1 uic} line
+        }
+        lappend lines $line
     }
     set path [file join $folder segment.sp]
     set handle [open $path w]
@@ -79,8 +83,8 @@ proc sine::main {arguments} {
         error "build/rtl/adc_digital.vvp is missing: run make rtl"
     }
 
-    # One ngspice process a segment, each in its own folder. Now and then a PSP run stops with
-    # 'timestep too small' where p2 falls, so such a segment runs once more as a retry.
+    # One ngspice process a segment, each in its own folder. A segment that stops with
+    # 'timestep too small' runs once more with the slower settings.
     set indices {}
     for {set index 0} {$index < $segments} {incr index} {
         lappend indices $index
@@ -103,7 +107,7 @@ proc sine::main {arguments} {
             }
         }
         if {[llength $stopped] && !$retry} {
-            puts stderr "sine_run: segment [join $stopped {, }] stopped early and runs again with reltol 5e-4"
+            puts stderr "sine_run: segment [join $stopped {, }] stopped early and runs again with gear and a 0.5 ns step limit"
         }
         set indices $stopped
     }

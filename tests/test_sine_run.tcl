@@ -24,12 +24,14 @@ close $handle
 check logic_linked [expr {[string first {sim_args=["./adc_digital.vvp"]} $levels] >= 0 && [string first {$ROOT} $levels] < 0}]
 
 # RETRY
-check first_run_default_reltol [expr {[string first "option reltol" $text] < 0}]
+check first_run_trap [regexp {(?n)^\.option method=trap$} $text]
+check first_run_step_limit [regexp {(?n)^tran 0\.5n \$&tstop 0 1n uic$} $text]
 set deck [sine::write_segment $root [file join $folder segment1] 1 16 1]
 set handle [open $deck]
 set retried [read $handle]
 close $handle
-check retry_tightens_reltol [regexp {(?n)^\.control\noption reltol=5e-4\n} $retried]
+check retry_gear [expr {[regexp {(?n)^\.option method=gear$} $retried] && ![regexp {method=trap} $retried]}]
+check retry_default_step [regexp {(?n)^tran 0\.5n \$&tstop uic$} $retried]
 check retry_same_segment [regexp {(?n)^\.param first=16 warmup=5 kept=16$} $retried]
 
 # STOPPED RUNS
