@@ -108,3 +108,58 @@ Second review
      - serious
      - Still open. The offset bench measures the ota1 offset in the same draws as the comparator: 4.0 mV sigma at tt over 16 samples, so about 12 mV or 1.2 % of full scale at 3 sigma, more than the 8 mV that the decode limit allows. A zero-input run subtracted, or runs of both input polarities averaged, would remove it. Neither is built, and the decode bench has not been run with an offset.
      - listed as open
+
+Review of the first cut
+-----------------------
+
+The first cut (every leaf as transistors, converting at tt) was read as a design review: every leaf netlist, every bench, the sine spectrum at tt, the open items and a clean-clone CI run. The state column gives what has been done since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - 1
+     - A converter cycle costs about 48 CPU-s, so the 128-cycle test loop cannot run in CI and the sine alone sets CI at 52 minutes.
+     - serious
+     - Partly mended. KLU, trapezoidal integration and a 1 ns step limit on the whole-converter decks (about 40 % fewer Newton iterations), the cause of the 'timestep too small' stops found and mended with clock vertices, a comparator of 29 devices in place of 36, the stage-1 comparators held in power-down in calibration, and the test loop started from a set initial state. The loop still costs more than its 35-minute budget a corner.
+     - Simulation cost (solver settings and stops), the CPU time of every bench in the datasheet
+   * - 2
+     - The sine misses 38 dB at ss_cold (37.73 dB), with errors of 2 to 3 LSB next to the stage-1 thresholds.
+     - serious
+     - Open. DC gain and static settling ruled out, the mechanism not yet found.
+     - sine at ss_cold, listed as open
+   * - 3
+     - The loop-gain bench uses a replica of each array with an ideal boosted gate, which an extraction could never replace.
+     - serious
+     - Open.
+     - listed as open (stb_real_array)
+   * - 4
+     - Settling is measured only with early decisions, never with the slowest one at a threshold.
+     - serious
+     - Open.
+     - listed as open
+   * - 5
+     - Stage 2's comparators kick the ota1 output, +24 mV of threshold error at tt before mismatch.
+     - serious
+     - Open. In a block bench behind 1 kohm the 29-device comparator reads +4.9 mV against +9.0 mV for the previous cell.
+     - listed as open (kickback_stage2)
+   * - 6
+     - The calibration feedback bootstraps are never refreshed (9 mV/us droop at ff_hot).
+     - serious
+     - Open.
+     - listed as open (review_feedback_refresh)
+   * - 7
+     - The test-loop decode carries the ota1 offset, 1.2 % of full scale at 3 sigma.
+     - serious
+     - Open.
+     - listed as open (review_decode_offset)
+   * - 8
+     - The offset bench feeds the amplifier pass from ideal sources, and the spectrum plot shows the DC bin and runs past Nyquist.
+     - minor
+     - Open.
+     - listed as open

@@ -83,23 +83,6 @@ The CPU minutes below were read from the process table every 20 s during the run
 
 The whole run took 400 CPU-minutes and 56 minutes of wall time, of which about 23 minutes were shared with three delta-sigma runs outside CI. On 8 free cores it needs at least 50 minutes, over the 45-minute budget. The sine segments set that length.
 
-### Test loop
-
-The test loop was measured at tt on a short record that ends 10 cycles after cal rises, with `rusage all`. The first run is the earlier deck, which waits three cycles before the request. The load time depends on how busy the machine was, so the counts are the measure.
-
-| Deck | Settings | Time points | Rejected | Iterations | Load time |
-|---|---|---|---|---|---|
-| zero charge, request after three cycles (15.5 cycles) | present | 10516 | 2365 | 37426 | 809 s |
-| set initial state, request at reset (12.5 cycles) | present | 8359 | 1820 | 29770 | 468 s |
-| as above, stage-1 comparators idle in calibration | present | 8359 | 1936 | 29330 | 468 s |
-| as above | candidate | 4589 | 1285 | 19051 | 273 s |
-| as above, without the deck's reltol 5e-4 | candidate | 3178 | 765 | 15045 | 215 s |
-| as above with reltol 5e-4, present settings and a 5 ns maximum step (33 cycles, to 3.3 us) | present, 5 ns | 17073 | 4973 | 65848 | 1243 s |
-
-The present settings are gear with reltol 1e-3 and the default maximum step (0.5 ns here). The candidate is `method=trap reltol=1e-3 klu` with a 5 ns maximum step, and `xtrtol=3` stays in both. Every run holds the deck's reltol 5e-4 unless noted. Idling the comparators saves 1.5 % of the iterations and no time points, because their edges fall on the phase edges of the other blocks.
-
-Per cycle, the present settings take 670 time points and 2,350 iterations (about 44 CPU-s), the 5 ns maximum step alone 520 and 2,000, and the candidate 370 and 1,520 (about 25 CPU-s). A full run of 131 cycles thus needs about 95 CPU-min at the present settings and 55 at the candidate, against a budget of 35 minutes of wall time on a loaded machine. Under the candidate the full runs stopped with 'timestep too small' at tt (3.10 us) and ss_cold (2.61 us). With gear and the 5 ns maximum step, runs to 3.3 us passed both points without a stop (tt and ss_cold, 44 and 51 CPU-s a cycle).
-
 ## Notes
 
 - Every figure comes from the schematic with estimated wire loads. Nothing is drawn yet, so no figure is extracted.

@@ -39,7 +39,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **No operating point.** Gmin stepping, source stepping and the transient operating point all fail for the whole converter, in power-down too. Fix: the converter benches start from zero charge (`uic`) and drop the first samples.
 - **94 s of CPU per clock cycle at ss_cold.** With reltol 1e-4, and trtol forced to 1 by XSPICE, a 64-sample record would take close to two hours. Fix: reltol 1e-3, `set xtrtol=3`, and the record converted in four segments at once.
-- **"timestep too small" 2 ns after a clock edge.** Runs of the whole converter stop now and then with a step of 1e-21 s and no node named, always about 2 ns after a clock edge, where the delayed phase (p2 or p1) falls and every bootstrapped switch of that phase opens. With `xtrtol=7` at least one of the four sine segments stopped in each of four runs at tt and ss_cold, and the delta-sigma loop stopped at tt and ss_cold. With `xtrtol=3` one segment in twelve stopped (ss_cold, 1.40 us). Raising the digital block's output delay from 20 ps to 200 ps, about a kit flip-flop's clock-to-output delay, carried the stopped ss_cold segment through at `xtrtol=3`, but did not cure `xtrtol=7`. The cause is still open. The benches run with `xtrtol=3`, a sine segment that stops runs once more with reltol 5e-4, and the delta-sigma bench runs at reltol 5e-4. With `method=trap`, KLU and a 5 ns maximum step, the delta-sigma loop stopped in the same way at reltol 5e-4 at tt (3.10 us) and ss_cold (2.61 us), with a step of 6e-21 s.
+- **"timestep too small" 2 ns after a clock edge.** Runs of the whole converter stopped now and then with a step of 6e-21 s and no node named, about 2 ns after a clock edge, where the delayed phase (p2 or p1) falls and every bootstrapped switch of that phase opens. With `xtrtol=7` at least one of the four sine segments stopped in each of four runs at tt and ss_cold, and the delta-sigma loop stopped at tt (2.452 us) and ss_cold (1.403 us). With `xtrtol=3` one segment in twelve stopped. We reproduced both loop stops and a short ss_cold deck at `xtrtol=30` that stops at 253.7 ns. In each, the step had grown to 0.2 to 0.4 ns on the slow RC ramp of the clock generator's delay (xclk.rc1, rc2), and the next step ran into the fall of the delayed phase and the release of its bootstraps. That step did not converge, and neither did any retry down to the minimum step, although the last accepted point is an ordinary one that passing runs go through. ngspice loads the kit's OSDI devices at the last Newton iterate, with no predictor for a new time point, and does not restore the accepted solution after a failed step, so every retry starts from the diverged iterate. Neither the XSPICE events (no bridged input crosses near the stops) nor a floating node (the clock generator and four bootstraps alone ran clean at `xtrtol=30`) is involved. A 0.1 ns step cap cured the stops at 1.7 times the iterations. Fix: the bench clock has a vertex every 0.25 ns from 1 to 3.5 ns after each edge. The waveform is unchanged, but each vertex is a breakpoint, so the solver reaches the delayed edges with short steps. The four reproduced stops then ran through (Simulation cost, section Stops), at a small part of the cost of the cap.
+- **Stops about 15 ns after a clock edge with a 5 ns step limit.** With the step limit raised from 0.5 ns to 5 ns, ss_cold runs stopped in the same way 14 to 17 ns after a clock edge, where the amplifiers end their slewing, with trapezoidal and with gear integration (sine segment at 117, 264, 317, 467 and 714 ns, delta-sigma loop at 2.61 us). The long steps of the settled part of the phase run into that change. Fix: a 1 ns step limit, which carried the same ss_cold segment through 12 cycles with trapezoidal integration at about the cost of the 5 ns limit.
 - **The first kept sample of each segment was 4 LSB off.** Three warm-up samples were too few after the zero-charge start. Fix: five warm-up samples.
 - **Settling never reached 0.1 % before the end of p2.** Stage 2 opens its top plates on p2e, 1.6 ns before p2 falls, and kicks the stage-1 output. Fix: the settling window ends where stage 2 samples, on the fall of p2e.
 - **SNDR 37.7 dB at ss_cold, short of the 38 dB row.** The errors are 2 to 3 LSB and sit next to the stage-1 sub-ADC thresholds (codes near 80, 112, 176 and 208). The DC gain of ota1 is not the cause: a scratch DC sweep at ss_cold (ota1 alone, its CMFB nodes held by bench sources as in the offset bench, not kept in the project) shows a gain above 1000 up to 0.5 V of differential output, a gain error of 0.5 % in stage 1. Static settling near a threshold is not the cause either: in scratch copies of the settle bench at ss_cold, a DC input 0.5 mV above the +Vref/8 threshold and one of 100 mV left residue errors of -3 and +6 mV at the fall of p2e, 0.2 and 0.4 LSB at the input. The dynamic effects of the 4.5 MHz input remain to be checked: the aperture between the sub-ADC comparators and the bootstrapped array switches, and residue over-range. Not yet mended, and listed as open.
