@@ -5,7 +5,7 @@ CONFIG   := signoff/adc.toml
 RTL      := rtl/adc_digital.sv
 VVP      := build/rtl/adc_digital.vvp
 
-.PHONY: all rtl test sim crossings clean
+.PHONY: all rtl test sim deltasigma crossings clean
 
 all: rtl
 
@@ -26,6 +26,12 @@ sim: rtl
 	tclsh scripts/fft_plot.tcl build/signoff/adc.sim.sine/spec/sine/tt/spectrum.txt doc/sine_fft_tt.png
 
 # LONG RUNS OUTSIDE CI
+# The 128-cycle test loop takes about an hour of CPU a corner.
+deltasigma: rtl
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim long/deltasigma.toml deltasigma --corner $$corner --out build/long/deltasigma.$$corner & \
+	done; wait
+
 # Crossings of the ranges beyond the sign-off corners, for the shortest block benches
 CROSSINGS := ff_hot_low ss_cold_fastpassives ff_hot_slowpassives
 
