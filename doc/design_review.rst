@@ -131,8 +131,8 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 2
      - The sine misses 38 dB at ss_cold (37.73 dB), with errors of 2 to 3 LSB next to the stage-1 thresholds.
      - serious
-     - Open. DC gain and static settling ruled out, the mechanism not yet found.
-     - sine at ss_cold, listed as open
+     - Partly mended. With the 29-device comparator and the new solver settings the sine reads 46.00 dB at ss_cold against 48.73 at tt (CI run of commit 9d72786), so the row is met, but the gap is still wider than 1 dB and the share of each change was not separated.
+     - sine at every corner
    * - 3
      - The loop-gain bench uses a replica of each array with an ideal boosted gate, which an extraction could never replace.
      - serious

@@ -16,33 +16,34 @@ An 8-bit, 10 MS/s fully differential switched-capacitor pipeline ADC on IHP SG13
           +--------------------------------------------------------------+
 ```
 
-The design is described in doc/architecture.md, the review of its plan in doc/design_review.rst, the failures met on the way in doc/failures.md, and the figures in doc/datasheet.md.
+The design is described in doc/architecture.md, the review of its plan in doc/design_review.rst, the failures met on the way in doc/failures.md, the figures in doc/datasheet.md, and the cost of simulating the converter in doc/simulation.md.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 00e4594 (the circuits and benches of this commit). The datasheet has the full table and the CPU time of every bench.
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 9d72786 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr_typical | sine.sndr_db | >= 42 dB, tt | 48.47 |  |  |
-| sndr | sine.sndr_db | >= 38 dB | 48.47 | 37.73, unmet (open) | 48.43 |
+| sndr_typical | sine.sndr_db | >= 42 dB, tt | 48.73 |  |  |
+| sndr | sine.sndr_db | >= 38 dB | 48.73 | 46.00 | 48.09 |
 | power | sine.power_mw | <= 2.5 mW, tt | 1.00 |  |  |
-| settling | settle.settle_ns | <= 40 ns | 14.8 | 17.4 | 13.0 |
+| settling | settle.settle_ns | <= 40 ns | 12.8 | 17.1 | 12.7 |
 | phase_margin | stb.pm1_deg | >= 60 deg | 67.8 | 71.1 | 66.0 |
 | phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 80.7 | 75.5 | 86.3 |
 | phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 71.4 | 73.8 | 66.6 |
 | phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 69.0 | 73.3 | 67.4 |
 | phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 77.9 | 82.5 | 75.9 |
-| wake | wake.wake_us | <= 1 us | 0.35 | 0.65 | 0.35 |
-| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.29 |
+| wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
+| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.35 |
 | startup, pd release | startup.start_ns | <= 1000 ns | 39.0 | 52.9 | 48.6 |
 | startup, supply ramp | startup.start_ns | <= 1000 ns | 76.5 | 82.4 | 0 (within 5 % before the ramp reaches 90 %) |
-| threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.7 to +19.4 (mean +1.9) | | |
-| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 4.0, -7.2 to +9.7 | | |
-| deltasigma_swing, deltasigma_decode | deltasigma | | in CI, over its time-out, open | | |
+| threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.0 to +12.4 (mean -1.3) | | |
+| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 3.2, -3.4 to +5.7 | | |
+| deltasigma_swing | deltasigma.swing_v | <= 0.5 V | 0.536, unmet | 0.586, unmet | 0.521, unmet |
+| deltasigma_decode | deltasigma.decode_error_pct | +-0.5 % | -2.34, unmet | -0.88, unmet | -3.22, unmet |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
-The sine misses the 38 dB row at ss_cold by 0.27 dB. The errors sit next to the stage-1 sub-ADC thresholds, and the cause is not yet mended. The delta-sigma test loop (deltasigma_swing, deltasigma_decode) now runs in CI from a set initial state, but it needs more than its 35-minute time-out a corner, and its precharge leaves the integrator state at about 0.1 V at ss_cold. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
+The test-loop figures come from `signoff sim` runs of the deltasigma bench on commit fd92dda (same circuits and bench), outside CI. The loop costs about an hour of CPU a corner, so it is not yet part of the CI run (`make deltasigma` runs it), and both of its rows miss: the loop balances 12 to 35 mV below its 0.25 V input, for a cause not yet found. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
 
 ## Tools
 
@@ -54,5 +55,7 @@ The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interf
 |---|---|
 | `make sim` | builds the digital block, runs the coherent 64-sample sine on the whole converter at the typical corner, prints its SNDR and plots its spectrum to doc/sine_fft_tt.png |
 | `make test` | what CI runs: the Tcl and SystemVerilog tests, then `signoff run signoff/adc.toml`, then the open items, ending with a line `N passed, N failed` |
+| `make deltasigma` | the 128-cycle test loop at tt, ss_cold and ff_hot, outside CI (about an hour of CPU a corner) |
+| `make crossings` | the shortest block benches at the crossings of the specification's ranges, outside CI |
 
 `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one corner while designing.

@@ -21,27 +21,30 @@ The converter is an 8-bit, 10 MS/s pipeline ADC with three 2.5-bit stages and a 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 00e4594 (the circuits and benches of this commit). Nothing is extracted yet.
+All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 9d72786 (the circuits and benches of this commit). Nothing is extracted yet. The test-loop rows come from `signoff sim` runs of the deltasigma bench on commit fd92dda, which has the same circuits and bench, because the loop runs outside CI.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr_typical | sine.sndr_db | >= 42 dB, tt | 48.47 |  |  |
-| sndr | sine.sndr_db | >= 38 dB | 48.47 | 37.73, unmet (open) | 48.43 |
+| sndr_typical | sine.sndr_db | >= 42 dB, tt | 48.73 |  |  |
+| sndr | sine.sndr_db | >= 38 dB | 48.73 | 46.00 | 48.09 |
 | power | sine.power_mw | <= 2.5 mW, tt | 1.00 |  |  |
-| settling | settle.settle_ns | <= 40 ns | 14.8 | 17.4 | 13.0 |
+| settling | settle.settle_ns | <= 40 ns | 12.8 | 17.1 | 12.7 |
 | phase_margin | stb.pm1_deg | >= 60 deg | 67.8 | 71.1 | 66.0 |
 | phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 80.7 | 75.5 | 86.3 |
 | phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 71.4 | 73.8 | 66.6 |
 | phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 69.0 | 73.3 | 67.4 |
 | phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 77.9 | 82.5 | 75.9 |
-| wake | wake.wake_us | <= 1 us | 0.35 | 0.65 | 0.35 |
-| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.29 |
+| wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
+| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.35 |
 | startup, pd release | startup.start_ns | <= 1000 ns | 39.0 | 52.9 | 48.6 |
 | startup, supply ramp | startup.start_ns | <= 1000 ns | 76.5 | 82.4 | 0 (within 5 % before the ramp reaches 90 %) |
-| threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.7 to +19.4 (mean +1.9) | | |
-| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 4.0, -7.2 to +9.7 | | |
-| deltasigma_swing, deltasigma_decode | deltasigma | | in CI, over its time-out, open | | |
+| threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.0 to +12.4 (mean -1.3) | | |
+| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 3.2, -3.4 to +5.7 | | |
+| deltasigma_swing | deltasigma.swing_v | <= 0.5 V | 0.536, unmet | 0.586, unmet | 0.521, unmet |
+| deltasigma_decode | deltasigma.decode_error_pct | +-0.5 % | -2.34, unmet | -0.88, unmet | -3.22, unmet |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
+
+The sine at ss_cold rose from 37.73 dB to 46.00 dB with the 29-device comparator and the new solver settings together. The two were not run apart, so the share of each is not known. The wake at ss_cold moved from 0.65 to 0.85 us in the same step.
 
 The spectrum of the sine at the typical corner, from the same run:
 
@@ -49,7 +52,7 @@ The spectrum of the sine at the typical corner, from the same run:
 
 ## Crossings
 
-The shortest bench of each block was also run once outside CI, on the circuits of commit 00e4594, at the crossings of the specification's ranges (`make crossings`, long/crossings.toml): fast and hot at the lowest supply (ff_hot_low: ff, 85 C, 1.08 V, fast passives), slow and cold MOS with fast passives (ss_cold_fastpassives), and fast and hot MOS with slow passives (ff_hot_slowpassives). Every row held on the schematic. The threshold error was run under mismatch with 16 samples at each crossing.
+The shortest bench of each block was also run once outside CI, on the circuits of commit 00e4594 (before the 29-device comparator, so these figures are not yet repeated on the present circuits), at the crossings of the specification's ranges (`make crossings`, long/crossings.toml): fast and hot at the lowest supply (ff_hot_low: ff, 85 C, 1.08 V, fast passives), slow and cold MOS with fast passives (ss_cold_fastpassives), and fast and hot MOS with slow passives (ff_hot_slowpassives). Every row held on the schematic. The threshold error was run under mismatch with 16 samples at each crossing.
 
 | Row | Figure | ff_hot_low | ss_cold_fastpassives | ff_hot_slowpassives |
 |---|---|---|---|---|
@@ -66,26 +69,26 @@ The shortest bench of each block was also run once outside CI, on the circuits o
 
 ## CPU time
 
-The whole converter holds about 2,000 MOS devices. Before the benches were written, a 4-cycle run of the whole converter at ss_cold was timed: 727 s of analysis with reltol 1e-4 (and trtol forced to 1 by XSPICE), 346 s with reltol 1e-3, and 206 s with `xtrtol=7`, against about 94 s for each further clock cycle at reltol 1e-3. The benches run with reltol 1e-3 and `xtrtol=3`, since `xtrtol=7` stopped too often, and the sine record is split into four segments that run at once. The wake bench and the delta-sigma bench keep reltol 5e-4, because they cannot be run again in parts.
-
-The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit 00e4594, where up to 18 ngspice runs shared 8 cores.
+The whole converter holds about 1930 MOS devices. The whole-converter decks run with trapezoidal integration, a 1 ns step limit and KLU, the block benches with gear, reltol 1e-3 and KLU (simulation-cost notes). The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit 9d72786, where up to 16 ngspice runs shared 8 cores during its first 25 minutes, five of them from the test-loop and sine runs made outside it.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sine, each of 4 segments (23.5 cycles) | 26.2 to 26.6 CPU-min | 27.3 to 27.6 CPU-min | 25.0 to 25.3 CPU-min |
-| wake (17.5 cycles, reltol 5e-4) | 20.8 CPU-min | 22.8 CPU-min | 19.8 CPU-min |
-| settle | 4.1 CPU-min | 4.2 CPU-min | 3.8 CPU-min |
-| powerdown | | | 1.4 CPU-min |
-| startup | 0.7 CPU-min | 0.7 CPU-min | 0.6 CPU-min |
-| stb | under 0.1 CPU-min | under 0.1 CPU-min | under 0.1 CPU-min |
-| offset, each of 16 samples | under 0.1 CPU-min | | |
-| deltasigma (outside CI then, reltol 5e-4) | more than 50 CPU-min | more than 50 CPU-min | more than 50 CPU-min |
+| sine, each of 2 segments (39.5 cycles) | 24.0 to 24.1 CPU-min | 25.7 to 25.8 CPU-min | 23.3 to 23.4 CPU-min |
+| wake (17.5 cycles, reltol 5e-4) | 12.8 CPU-min | 13.2 CPU-min | 11.5 CPU-min |
+| settle | 3.5 CPU-min | 3.8 CPU-min | 3.4 CPU-min |
+| powerdown | | | 1.1 CPU-min |
+| startup | 0.6 CPU-min | 0.6 CPU-min | 0.6 CPU-min |
+| stb | 0.6 CPU-min | 0.7 CPU-min | 0.6 CPU-min |
+| offset, each of 16 samples | about 0.1 CPU-min | | |
+| planted fault, stb at each corner | 0.4 CPU-min | 0.4 CPU-min | 0.4 CPU-min |
+| deltasigma (outside CI, 130.5 cycles, commit fd92dda) | 58 CPU-min | 61 CPU-min | 56 CPU-min |
 
-The whole run took 400 CPU-minutes and 56 minutes of wall time, of which about 23 minutes were shared with three delta-sigma runs outside CI. On 8 free cores it needs at least 50 minutes, over the 45-minute budget. The sine segments set that length.
+A converter cycle cost 35 to 39 CPU-s in the sine segments under that load, against about 67 CPU-s in the previous CI run. The CI run took 38.3 minutes of wall time and 206 CPU-minutes, against 51.8 minutes and about 400 CPU-minutes before.
 
 ## Notes
 
 - Every figure comes from the schematic with estimated wire loads. Nothing is drawn yet, so no figure is extracted.
 - ngspice simulates no noise in a transient, so the sine and the settling runs are noiseless. The sampled kT/C noise is 0.2 mV rms differential at 200 fF a side, against 1.1 mV of quantization noise.
-- The whole-converter benches start from zero charge, because the operating point of the whole converter does not converge, and drop their first samples. The test loop starts instead from a set initial state of the bias and of both amplifiers' bias and common-mode nodes, with levels written as lines in vdd, and its request rises with the reset release, so cal rises on the third clock fall. The 64-sample record is converted in four segments of 16 samples at once, each after five warm-up samples, and the codes are put together in record order. A segment that stops with 'timestep too small' runs once more with reltol 5e-4. The digital block answers each clock edge after 200 ps.
+- The whole-converter benches start from zero charge, because the operating point of the whole converter does not converge, and drop their first samples. The test loop starts instead from a set initial state of the bias and of both amplifiers' bias and common-mode nodes, with levels written as lines in vdd, and its request rises with the reset release, so cal rises on the third clock fall. The 64-sample record is converted in two segments of 32 samples at once, each after five warm-up samples, and the codes are put together in record order. The digital block answers each clock edge after 200 ps.
+- The whole-converter benches use trapezoidal integration with a 1 ns step limit, and their clock source has a vertex every 0.25 ns from 1 to 3.5 ns after each edge, which keeps ngspice clear of the 'timestep too small' stops described in the simulation-cost notes. A sine segment that stops all the same runs once more with gear and the 0.5 ns limit.
 - The loop-gain bench places each amplifier in a replica of its amplify-phase network: the same MIM half units, a kit NMOS as the feedback switch with its gate held one vdd above the output common mode, and the comparator inputs as capacitors.

@@ -30,7 +30,7 @@ KLU gives the same solution and cuts the factor time from 56 to 21 s, so every b
 | previous settings, CI run of commit 00e4594 | 48.47 | 1.00 |
 | trap, KLU, 5 ns limit, same circuits | 48.47 | 0.995 |
 
-The 64-sample sine at tt agrees, so the whole-converter decks (sine, wake, deltasigma) use trapezoidal integration. The settling bench does not. Its figure at tt moved with every setting:
+The 64-sample sine at tt agrees, so the whole-converter decks (sine, wake, deltasigma) use trapezoidal integration. With the 29-device comparator the sine at tt reads 48.73 dB both with the 5 ns limit in four segments and with the settings in use below in two segments (CI run of commit 9d72786, 1.003 mW). The settling bench does not. Its figure at tt moved with every setting:
 
 | Settings | settle_ns at tt |
 |---|---|
@@ -78,8 +78,22 @@ The test loop was measured at tt on a short record that ends 10 cycles after cal
 
 The set initial state saves three of 136 cycles. Idling the stage-1 comparators saves 1.5 % of the iterations and no time points, because their edges fall on the phase edges of the other blocks. Per cycle, the previous settings take 670 time points and 2350 iterations, and trapezoidal integration at reltol 1e-3 about 250 and 1200.
 
+The full loop (130.5 cycles) then ran at each corner with the settings in use below, on commit fd92dda, three runs at once beside up to thirteen other ngspice runs on 8 cores:
+
+| Corner | Time points | Iterations | CPU time |
+|---|---|---|---|
+| tt | 50025 | 182890 | 58 min |
+| ss_cold | 50053 | 193220 | 61 min |
+| ff_hot | 48308 | 175817 | 56 min |
+
+That is about 1400 iterations and 27 CPU-s a cycle under load, for the 1365 devices of stages 1 and 2. A loop run therefore needs about twice the 35 minutes of wall time allowed for it, and stays outside CI.
+
+## Cost of a cycle
+
+The same 6.5-cycle deck at tt, with the settings in use below and the circuits of commit 9d72786, took 2614 time points, 10138 iterations and 209 s of analysis on an otherwise idle machine, or 32 CPU-s a cycle with the start from zero charge included. The previous settings and circuits took 309 s (47.5 CPU-s a cycle). In the CI run the sine segments cost 35 to 39 CPU-s a cycle. Both are still above the 20 CPU-s that would let the test loop fit its 35 minutes.
+
 ## Settings in use
 
 - Every bench: gear, reltol 1e-3, KLU, `xtrtol=3`.
 - Whole-converter decks (sine, wake, deltasigma): trapezoidal integration, a 1 ns step limit and the clock with vertices. The wake deck keeps reltol 5e-4.
-- A sine segment that stops runs once more with gear and the 0.5 ns limit. No segment has needed it since the clock vertices.
+- A sine segment that stops runs once more with gear and the 0.5 ns limit. None of the ten sine segments, six wake runs and three test-loop runs made with the clock vertices has stopped, in the CI run of commit 9d72786 and the runs beside it.
