@@ -4,6 +4,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/adc.toml
 RTL      := rtl/adc_digital.sv
 VVP      := build/rtl/adc_digital.vvp
+CORNERS  := tt ss_cold ff_hot
 
 .PHONY: all rtl test sim deltasigma crossings clean
 
