@@ -83,7 +83,7 @@ The whole converter holds about 1930 MOS devices. The whole-converter decks run 
 | planted fault, stb at each corner | 0.4 CPU-min | 0.4 CPU-min | 0.4 CPU-min |
 | deltasigma (outside CI, 130.5 cycles, commit fd92dda) | 58 CPU-min | 61 CPU-min | 56 CPU-min |
 
-A converter cycle cost 35 to 39 CPU-s in the sine segments under that load, against about 67 CPU-s in the previous CI run. The CI run took 38.3 minutes of wall time and 206 CPU-minutes, against 51.8 minutes and about 400 CPU-minutes before.
+A converter cycle cost 35 to 39 CPU-s in the sine segments under that load, against about 67 CPU-s in the previous CI run. The CI run took 38.3 minutes of wall time and 206 CPU-minutes, against 51.8 minutes and about 400 CPU-minutes before. A second run of .ci/run, on a clean clone of commit fbfa547 with nothing else on the machine, gave the same figures in 26.5 minutes and 176 CPU-minutes, with sine segments of 20.4 to 22.7 CPU-min.
 
 ## Notes
 
