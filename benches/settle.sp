@@ -36,7 +36,7 @@ xclk vddd 0 clk low p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
 xbias vdd 0 low ib1 ib2 ib3 vcmi bias
 
 * STAGE 1 AND ITS LOAD
-xs1 vdd 0 vinp vinn vrefp vrefn vcm vcmi ib1 r1p r1n p1 p2 p1e p1eb low low low low low low t10 t11 t12 t13 t14 t15 stage1
+xs1 vdd 0 vinp vinn vrefp vrefn vcm vcmi ib1 r1p r1n p1 p2 p1e p1eb p2e low low low low low low t10 t11 t12 t13 t14 t15 stage1
 xs2 vdd 0 r1p r1n vrefp vrefn vcm vcmi ib2 r2p r2n p2 p1 p2e p2eb low t20 t21 t22 t23 t24 t25 stage
 xl2p r2p 0 cap_cmim w=10u l=10u
 xl2n r2n 0 cap_cmim w=10u l=10u

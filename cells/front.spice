@@ -18,7 +18,7 @@ xdeccm2 vcm vss cap_cmim w=58u l=58u
 xdeccmi vcmi vss cap_cmim w=36u l=36u ; 2 pF holds vcmi against the top-plate kicks
 
 * STAGES 1 AND 2
-xs1 vdd vss vinp vinn vrefp vrefn vcm vcmi ib1 r1p r1n p1 p2 p1e p1eb pd cal pre sb0 sb1 fb0 t10 t11 t12 t13 t14 t15 stage1
+xs1 vdd vss vinp vinn vrefp vrefn vcm vcmi ib1 r1p r1n p1 p2 p1e p1eb p2e pd cal pre sb0 sb1 fb0 t10 t11 t12 t13 t14 t15 stage1
 xs2 vdd vss r1p r1n vrefp vrefn vcm vcmi ib2 r2p r2n p2 p1 p2e p2eb pd t20 t21 t22 t23 t24 t25 stage
 cw_r1p r1p vss 30f ; wire estimate
 cw_r1n r1n vss 30f ; wire estimate

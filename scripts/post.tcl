@@ -113,8 +113,9 @@ proc post::wake {folder vddd release} {
 }
 
 # DELTA-SIGMA TEST LOOP
-# Columns: time, cal, sb0, sb1, stage-2 comparators t20 to t25 and the integrator
-# state, each after its own time.
+# Columns: time, cal, sb0, sb1, stage-2 comparators t20 to t25, the integrator state,
+# the feedback drives gf1, gf1_n, gf2, gf2_n, gf3, gf3_n and the outputs r1p, r1n, each
+# after its own time.
 # The run starts on the clock fall that raises cal (precharge), and loop cycle k uses
 # the S bits set on the fall k periods later, read in the middle of that amplify phase.
 proc post::deltasigma {folder vddd} {
@@ -122,7 +123,7 @@ proc post::deltasigma {folder vddd} {
     variable vref
     variable vin_loop
     variable cs_over_cf
-    set rows [codes::read_table [file join $folder loop.txt] 20]
+    set rows [codes::read_table [file join $folder loop.txt] 36]
     set threshold [expr {0.5 * $vddd}]
     set rises [crossings $rows 1 $threshold rise]
     if {[llength $rises] != 1} {
@@ -151,15 +152,31 @@ proc post::deltasigma {folder vddd} {
     set final [expr {($ones - 3) * $vref / 4.0}]
     set error [decode::error_pct $levels 0.0 $final $vin_loop $vref $cs_over_cf]
 
-    # Peak integrator output from the precharge to the end of the run
+    # Peak integrator output from the precharge p1 to the end of the run. The amplify
+    # phase in which cal rises still holds the last conversion sample on all eight halves,
+    # before the precharge clears it, so it is no loop cycle.
     set swing 0.0
+    set first [expr {$begin + 0.5 * $period}]
     foreach row $rows {
         set time [lindex $row 0]
-        if {$time >= $begin && $time <= $end} {
+        if {$time >= $first && $time <= $end} {
             set swing [expr {max($swing, abs([lindex $row 19]))}]
         }
     }
-    return [list swing_v $swing decode_error_pct $error]
+
+    # Boost of each feedback drive (gate less the output it follows) at loop cycles 5 and
+    # 128, in the middle of the phase in which it conducts: A (gf1, gf2) in p2, B (gf3) in p1
+    set droop 0.0
+    foreach {gate output middle} {21 33 0.25 23 35 0.25 25 33 0.25 27 35 0.25 29 33 0.75 31 35 0.75} {
+        set boost {}
+        foreach cycle {5 128} {
+            set row [row_at $rows [expr {$begin + ($cycle + $middle) * $period}]]
+            lappend boost [expr {[lindex $row $gate] - [lindex $row $output]}]
+        }
+        set change [expr {1e3 * ([lindex $boost 1] - [lindex $boost 0])}]
+        if {abs($change) > abs($droop)} {set droop $change}
+    }
+    return [list swing_v $swing decode_error_pct $error boost_droop_mv $droop]
 }
 
 proc post::row_at {rows time} {

@@ -95,7 +95,9 @@ lassign [post::wake $path 1.2 200e-9] name value
 check wake_late_excursion [near $value 0.85 1e-6] $value
 
 # DELTA-SIGMA: an ideal loop with cs/cf = 1/3, cal raised on the clock fall at 250 ns
-proc loop_record {path vin {swap 0} {start 250} {stop 13200}} {
+# The feedback drives sit 1.1 V above their outputs; droops maps a drive (0 to 5) to the
+# change of its boost, in volts, from loop cycle 64 on.
+proc loop_record {path vin {swap 0} {start 250} {stop 13200} {spikes {9000 -0.4 200 0.45 270 0.6}} {droops {}}} {
     set x 0.0
     set levels {}
     set states {}
@@ -123,7 +125,18 @@ proc loop_record {path vin {swap 0} {start 250} {stop 13200}} {
             lappend row $time [expr {$state > $edge ? 1.2 : 0.0}]
         }
         set now [expr {$cycle >= 1 && $cycle <= 128 ? [lindex $states [expr {$cycle - 1}]] : ($cycle > 128 ? $state : 0.0)}]
-        lappend row $time [expr {$step == 9000 ? -0.4 : ($step == 200 ? 0.45 : $now)}]
+        if {[dict exists $spikes $step]} {set now [dict get $spikes $step]}
+        lappend row $time $now
+        set outp [expr {0.6 + 0.5 * $now}]
+        set outn [expr {0.6 - 0.5 * $now}]
+        for {set drive 0} {$drive < 6} {incr drive} {
+            set boost 1.1
+            if {$cycle >= 64 && [dict exists $droops $drive]} {
+                set boost [expr {$boost + [dict get $droops $drive]}]
+            }
+            lappend row $time [expr {($drive % 2 ? $outn : $outp) + $boost}]
+        }
+        lappend row $time $outp $time $outn
         lappend lines [join $row " "]
     }
     write $path $lines
@@ -133,6 +146,22 @@ set path [folder]
 set final [loop_record [file join $path loop.txt] 0.25]
 lassign [post::deltasigma $path 1.2] swing_name swing name value
 check loop_swing [expr {$swing_name eq "swing_v" && abs($swing - 0.4) < 1e-12}] $swing
+loop_record [file join $path loop.txt] 0.25 0 250 13200 {9000 -0.4 305 0.45}
+lassign [post::deltasigma $path 1.2] - swing
+check loop_swing_precharge [expr {abs($swing - 0.45) < 1e-12}] $swing
+set result [post::deltasigma $path 1.2]
+check loop_no_droop [expr {abs([dict get $result boost_droop_mv]) < 1e-9}] $result
+loop_record [file join $path loop.txt] 0.25 0 250 13200 {} {1 -0.003 4 0.007}
+set droop [dict get [post::deltasigma $path 1.2] boost_droop_mv]
+check loop_droop_worst [near $droop 7.0 1e-6] $droop
+loop_record [file join $path loop.txt] 0.25 0 250 13200 {} {1 0.007 4 -0.003}
+set droop [dict get [post::deltasigma $path 1.2] boost_droop_mv]
+check loop_droop_worst_swapped [near $droop 7.0 1e-6] $droop
+loop_record [file join $path loop.txt] 0.25 0 250 13200 {} {5 -0.012}
+set droop [dict get [post::deltasigma $path 1.2] boost_droop_mv]
+check loop_droop_sign [near $droop -12.0 1e-6] $droop
+set final [loop_record [file join $path loop.txt] 0.25]
+set final [loop_record [file join $path loop.txt] 0.25]
 set quantised [expr {$final > 0.0625 ? 0.125 : ($final > -0.0625 ? 0.0 : -0.125)}]
 set expected [expr {($quantised - $final) / (128 / 3.0) * 100.0}]
 check loop_known_answer [near $value $expected 1e-9] "$value against $expected"
