@@ -59,7 +59,7 @@ Leaves are one subcircuit a file in cells/ and are listed in the sign-off config
 | bias | beta multiplier on rppd, start-up branch, power-down clamps, three current outputs, vcmi | vdd vss pd ib1 ib2 ib3 vcmi | 60 uA, started within 300 ns |
 | ota1 | two-stage Miller, PMOS input pair, switched-capacitor CMFB, output reset in p1, compensation switched for calibration | vdd vss inp inn outp outn vcm vcmi ib p1 p2 cal pd | 375 uA |
 | ota23 | the same topology for stages 2 and 3 | vdd vss inp inn outp outn vcm vcmi ib p1 p2 pd | 200 uA each |
-| mdac1 | 8 half units of 25 fF a side, per-half top-plate switches, grouped bootstrapped input and feedback switches, loop DAC multiplexers, precharge short | vdd vss vinp vinn vrefp vrefn vcmi sump sumn outp outn t0..t5 tn0..tn5 p1 p1e p2 pd cal pre sb0 sb1 fb0 | |
+| mdac1 | 8 half units of 25 fF a side, per-half top-plate switches, grouped bootstrapped input and feedback switches, loop DAC multiplexers, precharge clamps and short | vdd vss vinp vinn vrefp vrefn vcmi sump sumn outp outn t0..t5 tn0..tn5 p1 p1e p2 p2e pd cal pre sb0 sb1 fb0 | |
 | mdac | 8 half units of 15 fF a side, no calibration switches | vdd vss vinp vinn vrefp vrefn vcmi sump sumn outp outn t0..t5 tn0..tn5 ps pse pa pd | |
 | comparator | StrongARM with a signal pair and a threshold pair, SR latch | vdd vss inp inn refp refn clk outp outn pd | 3 ns decision for 1 mV at ss_cold |
 | ladder | 16 equal rppd segments between vrefp and vrefn | vrefp vrefn t1..t15 pd | 30 uA from the references |
@@ -82,7 +82,7 @@ In stage 1 every half has its own top-plate switches, to the summing node and to
 | G1 | 2 to 5 | DAC | F: feedback in both phases, input switches open |
 | G2 | 6, 7 | feedback | F: feedback in both phases, input switches open |
 
-Stage 1 therefore has two input bootstraps a side (G0, and G1 with G2) and three feedback bootstraps a side (one for each group). The G0 feedback drive (fb0) is held low until the ratio runs of the calibration use it.
+Stage 1 therefore has two input bootstraps a side (G0, and G1 with G2) and four feedback bootstraps a side. The G0 feedback drive (fb0) is held low until the ratio runs of the calibration use it. In calibration the F halves stay in feedback for the whole run, and a bootstrap that is held on loses its boost through leakage (about 9 mV/us at ff_hot). Each F half therefore has two feedback switches. Drive A (one bootstrap for G1, one for G2) conducts in every phase but p1, and drive B (one bootstrap for G1 and G2) in every phase but p2. They overlap in the gaps between p1 and p2, so the feedback never opens and each boost is recharged once a cycle. In conversion drive B is off, and the G2 drive A follows p2 as before.
 
 ### Calibration test loop
 
@@ -90,18 +90,19 @@ With S of two halves and F of six, the integrator follows
 
     x[k] = x[k-1] + (cS / cF) (vin - d[k] Vref),   cS / cF = 1/3
 
-where d[k] = sb0 + sb1 - 1 is the loop DAC level in {-1, 0, +1}. The two S bits come from stage 2's comparators at +Vref/8 (t2 bit 3) and -Vref/8 (t2 bit 2), captured on the falling clock edge, and the digital block swaps which S half gets which bit every cycle. Before the run the F halves are precharged for one p1 with their top plates on vcmi, their bottom plates on the amplifier output and the two outputs shorted, so the initial state x0 is zero. The input is decoded from the N loop cycles as
+where d[k] = sb0 + sb1 - 1 is the loop DAC level in {-1, 0, +1}. The two S bits come from stage 2's comparators at +Vref/8 (t2 bit 3) and -Vref/8 (t2 bit 2), captured on the falling clock edge, and the digital block swaps which S half gets which bit every cycle. The S halves leave the summing node on the fall of p2e, before their DAC switches open on the fall of p2. In the other order each opening DAC switch kicks its bottom plate into the integrator, by an amount that depends on its level.
+
+Before the run the F halves are precharged for one p1. Both feedback drives are off, the top plates are on vcmi and the bottom plates on vrefn on both sides, so the F halves hold no differential charge and the initial state x0 is zero whatever the amplifier does. Drive B starts only once the top-plate switches have opened. The amplifier outputs are shorted meanwhile, so that the first amplify phase starts near zero. The amplify phase in which cal rises still carries the last conversion sample of all eight halves, and it is not a loop cycle. The input is decoded from the N loop cycles as
 
     vin = Vref mean(d) + (cF / cS) (xN - x0) / N
 
 with xN the final state that stage 2 reads.
 
-The six stage-1 comparators take no part in the loop, because the loop DAC bits replace their decisions in mdac1. They are held in power-down while cal is high, by a kit OR gate of pd and cal on their pd input in stage 1. Their clock input is not gated, so the comparator clock path of conversion is unchanged.
+The six stage-1 comparators take no part in the loop, because the loop DAC bits replace their decisions in mdac1. They are held in power-down while cal is high, by a kit OR gate of pd and cal on their pd input in stage 1, and their ladder is opened by the same gate. Their clock input is not gated, so the comparator clock path of conversion is unchanged. The open ladder halves the reference current, whose drop across the reference source impedance shortens the loop DAC step (about 1.2 % with both ladders on at tt). After the run the ladder recovers as it does after a wake.
 
 ### Rules for the calibration still to be built
 
 - After any wake the converter converts at once with the last valid weights, or the nominal ones. An unfinished calibration resumes only when it is requested again, and a busy output shows a running calibration.
-- Each feedback group of stage 1 gets two bootstrapped switches in parallel that conduct in overlapping alternate phases, so that each boosted gate is refreshed every cycle during the long ratio and charge-loss runs.
 - The reference scaling r is estimated through stage 2's DAC and the back end, or after each comparator's offset has been cancelled, and the calibration draws include comparator offsets.
 - The test-loop decode removes the amplifier offset with a zero-input run or with runs of both input polarities.
 - Once stage 1 is drawn, a configuration of kind analog holds mdac1 with ota1 and repeats the settling and phase-margin rows at the same limits on the extracted netlist.

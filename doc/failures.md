@@ -44,7 +44,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The first kept sample of each segment was 4 LSB off.** Three warm-up samples were too few after the zero-charge start. Fix: five warm-up samples.
 - **Settling never reached 0.1 % before the end of p2.** Stage 2 opens its top plates on p2e, 1.6 ns before p2 falls, and kicks the stage-1 output. Fix: the settling window ends where stage 2 samples, on the fall of p2e.
 - **SNDR 37.7 dB at ss_cold, short of the 38 dB row.** The errors are 2 to 3 LSB and sit next to the stage-1 sub-ADC thresholds (codes near 80, 112, 176 and 208). The DC gain of ota1 is not the cause: a scratch DC sweep at ss_cold (ota1 alone, its CMFB nodes held by bench sources as in the offset bench, not kept in the project) shows a gain above 1000 up to 0.5 V of differential output, a gain error of 0.5 % in stage 1. Static settling near a threshold is not the cause either: in scratch copies of the settle bench at ss_cold, a DC input 0.5 mV above the +Vref/8 threshold and one of 100 mV left residue errors of -3 and +6 mV at the fall of p2e, 0.2 and 0.4 LSB at the input. The dynamic effects of the 4.5 MHz input remain to be checked: the aperture between the sub-ADC comparators and the bootstrapped array switches, and residue over-range. Not yet mended, and listed as open.
-- **Test-loop precharge incomplete at ss_cold.** At ss_cold the precharge short across the stage-1 outputs (2 um NMOS and PMOS in mdac1) conducts weakly with the outputs near 0.6 V, and the integrator state falls only from 0.5 V to about 0.1 V within that p1. The initial state x0 therefore follows the conversion before the request, and the first loop states of a run started 3 cycles later differ by 0.16 V. At tt the same comparison agrees within 5 mV. The decode takes x0 as zero, so 0.1 V left on x0 reads as 0.23 % of full scale. Not yet mended, and listed as open.
+- **Test-loop DAC step of +-1 read 24 % long.** In the loop runs on commit fd92dda a cycle with d = +1 moved the state at tt by -103 mV in place of -83 mV, while d = 0 gave the expected +83 mV, so the loop balanced 12 to 35 mV below its input and the decode read -2.3 % at tt. The extra 20 mV came in the p1 after each such cycle. At the fall of p2 the NAND drivers opened the DAC switches of the sampling halves one gate before the nand2b drive opened their top-plate switches. The opening NMOS kicked its bottom plate about 150 mV down, the PMOS about 15 mV, while the top plate still sat on the summing node. With d = 0 each side holds one of each and the kicks cancel. Fix: in calibration the sampling halves leave the summing node on the fall of p2e, 1.7 ns before p2 falls. On a short loop deck at tt a step of d = +1 then read -81 mV and the state held through p1 within 0.2 mV.
+- **Test-loop precharge incomplete.** The precharge shorted the stage-1 outputs through a 2 um NMOS and PMOS pair while the feedback plates followed the outputs. With the summing nodes on vcmi the amplifier runs open loop and holds the short off, so the state fell only from 0.5 V to 77 mV at tt and about 0.1 V at ss_cold, and x0 followed the conversion before the request. Fix: both feedback drives are off in the precharge, clamps put the feedback plates on vrefn on both sides, and drive B starts only once the top-plate switches have opened, so the feedback halves hold no differential charge whatever the amplifier does. The state implied by the first loop step on a short deck at tt is now 7 mV.
+- **Test-loop DAC step 1.3 % short.** The two ladders draw 60 uA from the references, so the plates of the sampling halves settled at 0.847 and 0.353 V behind the 50 ohm sources. The loop then reads Vref as 0.494 V, about 0.3 % of full scale in the decode of a quarter-scale input. Fix: stage 1's ladder opens with its comparators in calibration.
 - **Measures of source currents found no vector.** A `.meas` on `i(vvdd)` fails once the control section saves only some vectors. Fix: the power measures run in the control section.
 
 ## Benches

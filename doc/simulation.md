@@ -88,6 +88,18 @@ The full loop (130.5 cycles) then ran at each corner with the settings in use be
 
 That is about 1400 iterations and 27 CPU-s a cycle under load, for the 1365 devices of stages 1 and 2. A loop run therefore needs about twice the 35 minutes of wall time allowed for it, and stays outside CI.
 
+The clock vertices and the step limit were tried again on the test loop at tt, on a short deck of 7.2 cycles (0.72 us) with the DAC order mended (commit 8118acf without its feedback drives), and then the trapezoidal truncation tolerance on a deck of 10.5 cycles (1.05 us, commit 8118acf). Three to ten other runs shared the machine.
+
+| Deck | Settings | Time points | Rejected | Iterations |
+|---|---|---|---|---|
+| 7.2 cycles | settings in use, vertices every 0.25 ns | 2850 | 378 | 10755 |
+| 7.2 cycles | plain clock | 2301 | 431 | 10394 |
+| 7.2 cycles | vertices every 0.5 ns | 2580 | 393 | 10103 |
+| 10.5 cycles | settings in use | 4135 | 593 | 15624 |
+| 10.5 cycles | xtrtol 7 | 3132 | 246 | 12089 |
+
+The vertices cost at most 6 % of the iterations, so they stay. About 70 % of the accepted points of a loop cycle lie within 4 ns after its two edges, where the comparators regenerate and the phases and bootstraps switch, about 45 ps apart, and the rest are the 1 ns limit in the settled parts. xtrtol 7 cut the loop's iterations by 23 %, and the integrator state at the end of eight amplify phases agreed with the settings in use within 0.2 mV.
+
 ## Cost of a cycle
 
 The same 6.5-cycle deck at tt, with the settings in use below and the circuits of commit 9d72786, took 2614 time points, 10138 iterations and 209 s of analysis on an otherwise idle machine, or 32 CPU-s a cycle with the start from zero charge included. The previous settings and circuits took 309 s (47.5 CPU-s a cycle). In the CI run the sine segments cost 35 to 39 CPU-s a cycle. Both are still above the 20 CPU-s that would let the test loop fit its 35 minutes.
