@@ -6,9 +6,9 @@ RTL      := rtl/adc_digital.sv
 VVP      := build/rtl/adc_digital.vvp
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: all rtl test sim deltasigma crossings clean
+.PHONY: all rtl layout test sim deltasigma crossings clean
 
-all: rtl
+all: rtl layout
 
 # DIGITAL BLOCK
 rtl: $(VVP)
@@ -16,6 +16,26 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -s adc_digital -o $@ $(RTL)
+
+# STAGE-1 LAYOUT
+# Magic runs in batch mode and reports a Tcl error only in its log.
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota1.gds build/layout/ota1.spice
+
+build/layout/ota1.gds: layout/ota1.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota1.tcl \
+	  </dev/null >ota1.log 2>&1
+	@if grep -q '^Error' build/layout/ota1.log || [ ! -s $@ ]; then \
+	  cat build/layout/ota1.log; rm -f $@; exit 1; fi
+
+# The drawn wires replace the schematic's wire estimates in LVS.
+build/layout/ota1.spice: cells/ota1.spice
+	mkdir -p build/layout
+	grep -v '; wire estimate$$' $< > $@
 
 # CONTINUOUS INTEGRATION
 test: rtl

@@ -1,0 +1,485 @@
+drc off
+units microns
+snap internal
+
+# Devices sit in rows with their diffusion bottom on the row line. Every stripe and gate
+# drops a straight Metal2 stub onto its net's Metal3 track below or above the row, and
+# one Metal4 riser a net joins its tracks. Capacitors land on their tracks in Metal4.
+
+proc ongrid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [ongrid $x1] [ongrid $y1] [ongrid $x2] [ongrid $y2]
+    paint $layer
+}
+
+# Square pads of 0.3 um on both metals around a 0.2 um via area
+proc via {level x y} {
+    set metals {m1 m2 m3 m4 m5}
+    rect [lindex $metals [expr {$level - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect [lindex $metals $level] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# DEVICE CELLS
+
+proc devcell {type params} {
+    set name [string map {. p} "${type}_[join [dict values $params] _]"]
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        load $name -silent
+        set full [dict merge [sg13g2::${type}_defaults] $params]
+        if {[string match *mos $type]} {
+            set full [dict merge $full {topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0}]
+        }
+        if {$type eq "rppd"} {
+            set full [dict merge $full {bar 0 doports 0}]
+        }
+        set full [sg13g2::${type}_check $full]
+        box values 0 0 0 0
+        sg13g2::${type}_draw $full
+
+        # Magic writes no EXTBlock for rppd, so it goes in as a mask hint
+        # around the body and contact heads (Rppd.d).
+        if {$type eq "rppd"} {
+            set halfwidth [expr {[dict get $params w] / 2.0 + 0.18}]
+            set halflength [expr {[dict get $params l] / 2.0 + 0.61}]
+            property MASKHINTS_EXTBLOCK "[expr {-$halfwidth}] [expr {-$halflength}] $halfwidth $halflength"
+        }
+        load ota1
+    }
+    return $name
+}
+
+proc place {cell name x y} {
+    set use [getcell $cell child 0 0 parent [ongrid $x] [ongrid $y]]
+    select cell $use
+    identify $name
+    select clear
+}
+
+# ROWS AND TRACKS
+
+# Track pitch 0.6 um. The lowest track below a row carries the tap net.
+proc row {name kind y height lower upper} {
+    global rows current
+    set current $name
+    dict set rows $name [dict create kind $kind y $y height $height lower $lower upper $upper xmin 1e9 xmax -1e9]
+}
+
+proc tracky {rowname side net} {
+    global rows
+    set r [dict get $rows $rowname]
+    set i [lsearch -exact [dict get $r $side] $net]
+    if {$i < 0} {
+        error "net $net has no $side track in row $rowname"
+    }
+    switch $side {
+        lower {return [expr {[dict get $r y] - 0.7 - 0.6 * $i}]}
+        upper {return [expr {[dict get $r y] + [dict get $r height] + 0.95 + 0.6 * $i}]}
+        above {return [expr {[dict get $r y] + 3.6 + 0.6 * $i}]}
+        below {return [expr {[dict get $r y] - 3.6 - 0.6 * $i}]}
+    }
+}
+
+proc side {rowname net} {
+    global rows
+    set r [dict get $rows $rowname]
+    set found {}
+    foreach side {lower upper above below} {
+        if {[dict exists $r $side] && [lsearch -exact [dict get $r $side] $net] >= 0} {
+            lappend found $side
+        }
+    }
+    if {[llength $found] != 1} {
+        error "net $net is on [llength $found] sides of row $rowname"
+    }
+    return [lindex $found 0]
+}
+
+proc widen {x1 x2} {
+    global rows current
+    if {$x1 < [dict get $rows $current xmin]} {dict set rows $current xmin $x1}
+    if {$x2 > [dict get $rows $current xmax]} {dict set rows $current xmax $x2}
+}
+
+# A stub of width 0.2 um on the given metal from y to the track of net, via at the track
+proc stub {metal x y net} {
+    global current landings
+    set side [side $current $net]
+    set ytrack [tracky $current $side $net]
+    rect $metal [expr {$x - 0.1}] [expr {min($y, $ytrack)}] [expr {$x + 0.1}] [expr {max($y, $ytrack)}]
+    via [expr {$metal eq "m2" ? 2 : 3}] $x $ytrack
+    dict lappend landings "$current $side $net" $x
+}
+
+# MOS with its diffusion from x up. Nets are those of the even stripes, the odd
+# stripes and the gate.
+proc mos {name kind w l nf x nets} {
+    global rows current
+    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set cell [devcell $type [list w $w l $l nf $nf]]
+    set y [dict get $rows $current y]
+    set pitch [expr {$l + 0.38}]
+    set first [expr {$x + 0.15}]
+    set last [expr {$first + $nf * $pitch}]
+    place $cell $name [expr {($first + $last) / 2.0}] [expr {$y + $w / 2.0 + 0.095}]
+    widen $x [expr {$last + 0.65}]
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        stub m2 [expr {$first + $k * $pitch}] [expr {$y + $w / 2.0}] [lindex $nets [expr {$k % 2}]]
+    }
+
+    set bar [expr {$y + $w + 0.14}]
+    set xgate [expr {$last + 0.5}]
+    rect m1 [expr {($first + $last) / 2.0}] $bar $xgate [expr {$bar + 0.16}]
+    rect m1 [expr {$xgate - 0.15}] $bar [expr {$xgate + 0.15}] [expr {$bar + 0.3}]
+    rect m2 [expr {$xgate - 0.15}] $bar [expr {$xgate + 0.15}] [expr {$bar + 0.3}]
+    rect via1 [expr {$xgate - 0.1}] [expr {$bar + 0.05}] [expr {$xgate + 0.1}] [expr {$bar + 0.25}]
+    stub m2 $xgate [expr {$bar + 0.15}] [lindex $nets 2]
+}
+
+# rppd centred at x, its contact heads on two nets (top, bottom) and its guard ring on
+# the row's tap net
+proc res {name w l x ycentre nets} {
+    global rows current
+    set cell [devcell rppd [list w $w l $l]]
+    place $cell $name $x $ycentre
+    set head [expr {$l / 2.0 + 0.24}]
+    stub m2 $x [expr {$ycentre + $head}] [lindex $nets 0]
+    stub m2 $x [expr {$ycentre - $head}] [lindex $nets 1]
+    widen [expr {$x - 1.52}] [expr {$x + 1.52}]
+
+    set ring [expr {$ycentre - $l / 2.0 - 0.99}]
+    foreach xring [list [expr {$x - 0.5}] [expr {$x + 0.5}]] {
+        via 1 $xring $ring
+        stub m2 $xring $ring [lindex [dict get $rows $current lower] end]
+    }
+}
+
+# Taps along the row under its lowest track, tied to it every 4 um, and the n-well of a
+# PMOS row
+proc finishrow {name} {
+    global rows current
+    set current $name
+    set r [dict get $rows $name]
+    set x1 [expr {[dict get $r xmin] - 0.4}]
+    set x2 [expr {[dict get $r xmax] + 0.4}]
+    set tapnet [lindex [dict get $r lower] end]
+    set ytap [expr {[tracky $name lower $tapnet] - 0.8}]
+    if {[dict get $r kind] eq "n"} {
+        rect psd [expr {$x1 - 0.07}] [expr {$ytap - 0.15}] [expr {$x2 + 0.07}] [expr {$ytap + 0.15}]
+        rect psc $x1 [expr {$ytap - 0.08}] $x2 [expr {$ytap + 0.08}]
+    } else {
+        rect nwell [expr {$x1 - 0.6}] [expr {$ytap - 0.6}] [expr {$x2 + 0.6}] \
+            [expr {[dict get $r y] + [dict get $r height] + 0.55}]
+        rect nsd [expr {$x1 - 0.07}] [expr {$ytap - 0.15}] [expr {$x2 + 0.07}] [expr {$ytap + 0.15}]
+        rect nsc $x1 [expr {$ytap - 0.08}] $x2 [expr {$ytap + 0.08}]
+    }
+    rect m1 [expr {$x1 - 0.05}] [expr {$ytap - 0.13}] [expr {$x2 + 0.05}] [expr {$ytap + 0.13}]
+
+    # A tie closer than 0.6 um to a stub of the tap net moves onto that stub, as two
+    # vias that close would break V2.b.
+    global landings
+    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.2} {set x [expr {$x + 4.0}]} {
+        set tie $x
+        set others {}
+        if {[dict exists $landings "$name lower $tapnet"]} {
+            set others [dict get $landings "$name lower $tapnet"]
+        }
+        foreach other $others {
+            if {abs($other - $x) < 0.6} {set tie $other}
+        }
+        via 1 $tie $ytap
+        stub m2 $tie $ytap $tapnet
+    }
+}
+
+# CAPACITORS
+
+# A row of MIM capacitors with their plate edge on y and their tracks on the far side
+# of the terminals (below a row of kind "below", above one of kind "above")
+proc caprow {name kind y nets} {
+    global rows current
+    set current $name
+    dict set rows $name [dict create kind cap y $y $kind $nets xmin 1e9 xmax -1e9]
+}
+
+# cap_cmim centred at x, the nets of its top and bottom plates. The bottom plate leaves
+# on a Metal5 tab, the top plate on a TopMetal1 strap to a Metal5 island with TopVia1.
+proc cap {name size x nets} {
+    global rows current
+    set cell [devcell cap_cmim [list w $size l $size]]
+    set r [dict get $rows $current]
+    set edge [dict get $r y]
+    set plate [expr {$size + 1.2}]
+    set sign [expr {[dict exists $r below] ? -1 : 1}]
+    set ycentre [expr {$edge - $sign * $plate / 2.0}]
+    place $cell $name $x $ycentre
+
+    set xbottom [expr {$x - $plate / 2.0 + 0.5}]
+    rect m5 [expr {$xbottom - 0.3}] $edge [expr {$xbottom + 0.3}] [expr {$edge + $sign * 1.0}]
+    via 4 $xbottom [expr {$edge + $sign * 0.6}]
+    stub m4 $xbottom [expr {$edge + $sign * 0.6}] [lindex $nets 1]
+
+    set xtop [expr {$x + $plate / 2.0 - 1.42}]
+    rect m6 [expr {$xtop - 0.82}] $ycentre [expr {$xtop + 0.82}] [expr {$edge + $sign * 3.0}]
+    rect m5 [expr {$xtop - 0.82}] [expr {$edge + $sign * 1.3}] [expr {$xtop + 0.82}] [expr {$edge + $sign * 3.0}]
+    rect via5 [expr {$xtop - 0.31}] [expr {$edge + $sign * 1.59}] [expr {$xtop + 0.31}] [expr {$edge + $sign * 2.21}]
+    via 4 $xtop [expr {$edge + $sign * 2.7}]
+    stub m4 $xtop [expr {$edge + $sign * 2.7}] [lindex $nets 0]
+    widen [expr {$x - $plate / 2.0}] [expr {$x + $plate / 2.0}]
+}
+
+# RISERS AND PORTS
+
+proc riser {net x} {
+    global risers
+    dict set risers $net $x
+}
+
+# Each riser joins every track of its net. The tracks are drawn last, each from its
+# leftmost to its rightmost via.
+proc finishwiring {} {
+    global landings risers rows
+    dict for {net x} $risers {
+        set ys {}
+        dict for {key xs} $landings {
+            lassign $key rowname side tracknet
+            if {$tracknet eq $net} {
+                lappend ys [tracky $rowname $side $net]
+                dict lappend landings $key $x
+            }
+        }
+        if {[llength $ys] < 1} {
+            error "riser $net meets no track"
+        }
+        set ys [lsort -real $ys]
+        set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.45)}]
+        rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] $top
+        foreach y $ys {
+            via 3 $x $y
+        }
+    }
+    dict for {key xs} $landings {
+        lassign $key rowname side net
+        set y [tracky $rowname $side $net]
+        set xs [lsort -real $xs]
+        rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+proc pin {net index} {
+    global risers landings
+    if {[dict exists $risers $net]} {
+        set x [dict get $risers $net]
+        set ys {}
+        dict for {key xs} $landings {
+            lassign $key rowname side tracknet
+            if {$tracknet eq $net} {lappend ys [tracky $rowname $side $net]}
+        }
+        set y [lindex [lsort -real $ys] end]
+        box values [ongrid [expr {$x - 0.15}]] [ongrid [expr {$y - 0.15}]] [ongrid [expr {$x + 0.15}]] [ongrid [expr {$y + 0.15}]]
+        label $net c m4
+    } else {
+        # a port with no connection in the schematic
+        rect m4 {*}$::spare
+        label $net c m4
+    }
+    port make $index
+}
+
+load ota1 -silent
+set rows {}
+set landings {}
+set risers {}
+# CAPACITORS BELOW
+caprow c2 above 20.0 {o1p g1 c1p e1p outp ctrl ap bp an bn outn c1n e1n o1n}
+cap xcs1p 3.1 6.75 {o1p g1}
+cap xcr1p 3.1 12.65 {c1p e1p}
+cap xcmp 4.4 19.2 {outp ctrl}
+cap xcrp 4.4 26.4 {ap bp}
+cap xcrn 4.4 33.6 {an bn}
+cap xcmn 4.4 40.8 {outn ctrl}
+cap xcr1n 3.1 47.35 {c1n e1n}
+cap xcs1n 3.1 53.25 {o1n g1}
+
+row n3 n 39.3 0.5 {outp outn vcm vbp ctrl vr1 o1p o1n g1 vss} \
+    {kp kn ap an bp bn c1p e1p c1n e1n calb p1 sn}
+mos xukpn n 0.5 0.13 1 14.385 {kp outp calb}
+mos xsapn n 0.5 0.13 1 16.145 {ap vcm p1}
+mos xsbpn n 0.5 0.13 1 17.905 {bp vbp p1}
+mos xtapn n 0.5 0.13 1 19.665 {ap outp sn}
+mos xtbpn n 0.5 0.13 1 21.425 {bp ctrl sn}
+mos xrc1p n 0.5 0.13 1 23.185 {c1p vr1 p1}
+mos xre1p n 0.5 0.13 1 24.945 {e1p vr1 p1}
+mos xtc1pn n 0.5 0.13 1 26.705 {c1p o1p sn}
+mos xte1pn n 0.5 0.13 1 28.465 {e1p g1 sn}
+mos xte1nn n 0.5 0.13 1 30.225 {e1n g1 sn}
+mos xtc1nn n 0.5 0.13 1 31.985 {c1n o1n sn}
+mos xre1n n 0.5 0.13 1 33.745 {e1n vr1 p1}
+mos xrc1n n 0.5 0.13 1 35.505 {c1n vr1 p1}
+mos xtbnn n 0.5 0.13 1 37.265 {bn ctrl sn}
+mos xtann n 0.5 0.13 1 39.025 {an outn sn}
+mos xsbnn n 0.5 0.13 1 40.785 {bn vbp p1}
+mos xsann n 0.5 0.13 1 42.545 {an vcm p1}
+mos xuknn n 0.5 0.13 1 44.305 {kn outn calb}
+
+row p5 p 55.25 1.0 {outp outn vcm vbp ctrl o1p o1n g1 vdd} \
+    {kp kn ap an bp bn c1p e1p c1n e1n cal p1b snb}
+mos xukpp p 1 0.13 1 17.905 {kp outp cal}
+mos xsapp p 1 0.13 1 19.665 {ap vcm p1b}
+mos xsbpp p 1 0.13 1 21.425 {bp vbp p1b}
+mos xtapp p 1 0.13 1 23.185 {ap outp snb}
+mos xtbpp p 1 0.13 1 24.945 {bp ctrl snb}
+mos xtc1pp p 0.5 0.13 1 26.705 {c1p o1p snb}
+mos xte1pp p 0.5 0.13 1 28.465 {e1p g1 snb}
+mos xte1np p 0.5 0.13 1 30.225 {e1n g1 snb}
+mos xtc1np p 0.5 0.13 1 31.985 {c1n o1n snb}
+mos xtbnp p 1 0.13 1 33.745 {bn ctrl snb}
+mos xtanp p 1 0.13 1 35.505 {an outn snb}
+mos xsbnp p 1 0.13 1 37.265 {bn vbp p1b}
+mos xsanp p 1 0.13 1 39.025 {an vcm p1b}
+mos xuknp p 1 0.13 1 40.785 {kn outn cal}
+
+row p4 p 70.5 4.0 {snx outp outn ctrl vbp vcm vdd} \
+    {pd pdb p1 p1b p2 snb sn cal calb shb sh}
+mos xipdp p 1 0.13 1 17.905 {pdb vdd pd}
+mos xip1p p 1 0.13 1 19.665 {p1b vdd p1}
+mos xpsn1 p 2 0.13 1 21.425 {snx vdd p2}
+mos xpsn2 p 2 0.13 1 23.185 {snb snx pd}
+mos xisnp p 1 0.13 1 24.945 {sn vdd snb}
+mos xicalp p 1 0.13 1 26.705 {calb vdd cal}
+mos xpsh1 p 1 0.13 1 28.465 {shb vdd p1}
+mos xpsh2 p 1 0.13 1 30.225 {shb vdd calb}
+mos xishp p 1 0.13 1 31.985 {sh vdd shb}
+mos xqbp p 1 0.13 1 33.745 {vbp vdd pdb}
+mos xqctp p 1 0.13 1 35.505 {ctrl vcm pdb}
+mos xqopp p 1 0.13 1 37.265 {outp vcm pdb}
+mos xqonp p 1 0.13 1 39.025 {outn vcm pdb}
+mos xshp p 4 0.13 1 40.785 {outp outn shb}
+
+row n2 n 88.15 2.0 {shx outp outn ctrl o1p o1n vcm vss} \
+    {pd pdb p1 p1b p2 snb sn cal calb shb sh ib g1 vr1 vbc}
+mos xipdn n 0.5 0.13 1 13.505 {pdb vss pd}
+mos xip1n n 0.5 0.13 1 15.265 {p1b vss p1}
+mos xnsn1 n 0.5 0.13 1 17.025 {snb vss p2}
+mos xnsn2 n 0.5 0.13 1 18.785 {snb vss pd}
+mos xisnn n 0.5 0.13 1 20.545 {sn vss snb}
+mos xicaln n 0.5 0.13 1 22.305 {calb vss cal}
+mos xnsh1 n 1 0.13 1 24.065 {shb shx p1}
+mos xnsh2 n 1 0.13 1 25.825 {shx vss calb}
+mos xishn n 0.5 0.13 1 27.585 {sh vss shb}
+mos xqib n 0.5 0.13 1 29.345 {ib vss pd}
+mos xqg1 n 0.5 0.13 1 31.105 {g1 vss pd}
+mos xqr1 n 0.5 0.13 1 32.865 {vr1 vss pd}
+mos xqbc n 0.5 0.13 1 34.625 {vbc vss pd}
+mos xqo1p n 0.5 0.13 1 36.385 {o1p vss pd}
+mos xqo1n n 0.5 0.13 1 38.145 {o1n vss pd}
+mos xqctn n 0.5 0.13 1 39.905 {ctrl vcm pd}
+mos xqopn n 0.5 0.13 1 41.665 {outp vcm pd}
+mos xqonn n 0.5 0.13 1 43.425 {outn vcm pd}
+mos xshn n 2 0.13 1 45.185 {outp outn sh}
+
+row n1 n 106.8 7.0 {s5p s3p kp zp s3n s5n kn zn vss} \
+    {vbc o1p o1n outp outn g1 cal ib vbp vr1}
+mos xm5c n 5 0.3 4 6.045 {s5p outp vbc}
+mos xm5 n 4.25 0.3 2 10.015 {vss s5p o1p}
+mos xm3 n 3 0.3 2 12.625 {vss s3p g1}
+mos xm3c n 4 0.3 3 15.235 {s3p o1p vbc}
+mos xmkp n 4 0.13 1 18.525 {zp kp cal}
+res xrzp 1 5 22.205 109.8 {o1p zp}
+mos xmb0 n 2 1 1 24.125 {ib vss ib}
+mos xmb1 n 2 1 2 26.755 {vss vbp ib}
+mos xmd1 n 0.6 0.3 1 30.765 {vr1 vss vr1}
+mos xmbcd n 0.6 2 1 32.695 {vbc vss vbc}
+res xrzn 1 5 38.245 109.8 {o1n zn}
+mos xmkn n 4 0.13 1 40.165 {zn kn cal}
+mos xm4c n 4 0.3 3 41.925 {s3n o1n vbc}
+mos xm4 n 3 0.3 2 45.215 {vss s3n g1}
+mos xm6 n 4.25 0.3 2 47.825 {vss s5n o1n}
+mos xm6c n 5 0.3 4 50.435 {s5n outn vbc}
+
+row r3 t 122.65 3.5 {tail} \
+    {inp inn o1p o1n}
+mos xm1a p 3.5 0.2 4 23.085 {tail o1p inp}
+mos xm2a p 3.5 0.2 4 26.655 {tail o1n inn}
+mos xm2b p 3.5 0.2 4 30.225 {tail o1n inn}
+mos xm1b p 3.5 0.2 4 33.795 {tail o1p inp}
+
+row r2 p 131.4 5.0 {vdd} \
+    {vbp vbc vr1 tail}
+mos xmp0 p 4.3 0.3 2 18.105 {vdd vbp vbp}
+mos xmbc p 2.15 0.3 1 20.715 {vbc vdd vbp}
+mos xmr1 p 2.15 0.3 1 22.645 {vr1 vdd vbp}
+mos xmt p 5 0.8 14 24.575 {vdd tail vbp}
+
+row r1 p 142.25 5.0 {xs vdd} \
+    {ctrl pd outp outn}
+mos xm7 p 4.3 0.3 8 21.89 {xs outp ctrl}
+mos xmds p 5 0.13 4 28.58 {vdd xs pd}
+mos xm8 p 4.3 0.3 8 31.87 {xs outn ctrl}
+
+# CAPACITORS ABOVE
+caprow c1 below 157.6 {outp kp zp zn kn outn}
+cap xckp 14.1 8.15 {kp outp}
+cap xccp 10 23.4 {zp outp}
+cap xccn 10 36.6 {zn outn}
+cap xckn 14.1 51.85 {kn outn}
+
+# RISERS
+riser vdd 2.0
+riser vss 2.6
+riser vbp 3.2
+riser vbc 4.4
+riser vr1 5.6
+riser tail 6.2
+riser ib 7.4
+riser inp 8.6
+riser inn 9.8
+riser pd 11.0
+riser pdb 12.2
+riser cal 12.8
+riser calb 14.0
+riser p1 15.2
+riser p1b 15.8
+riser p2 17.0
+riser sn 17.6
+riser snb 18.8
+riser sh 20.0
+riser shb 20.6
+riser vcm 21.8
+riser ctrl 23.0
+riser outp 24.8
+riser outn 23.6
+riser o1p 26.0
+riser o1n 26.6
+riser g1 28.4
+riser kp 29.0
+riser kn 29.6
+riser zp 30.8
+riser zn 32.6
+riser ap 32.0
+riser bp 33.2
+riser an 34.4
+riser bn 35.0
+riser c1p 35.6
+riser e1p 36.2
+riser c1n 37.4
+riser e1n 38.0
+
+# FINISH
+foreach name {n3 p5 p4 n2 n1 r3 r2 r1} {
+    finishrow $name
+}
+finishwiring
+
+set spare {0.85 150.0 1.15 150.6}
+foreach net {vdd vss inp inn outp outn vcm vcmi ib p1 p2 cal pd} {
+    pin $net [incr index]
+}
+
+select top cell
+gds write ota1
+quit -noprompt
