@@ -266,7 +266,9 @@ proc finishwiring {} {
         lassign $key rowname side net
         set y [tracky $rowname $side $net]
         set xs [lsort -real $xs]
-        rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+        set left [expr {[lindex $xs 0] - 0.15}]
+        set right [expr {max([lindex $xs end] + 0.15, $left + 0.6)}]
+        rect m3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
 }
 
@@ -295,7 +297,7 @@ set rows {}
 set landings {}
 set risers {}
 # CAPACITORS BELOW
-caprow c2 above 20.0 {o1p g1 c1p e1p outp ctrl ap bp an bn outn c1n e1n o1n}
+caprow c2 above 20.0 {g1 c1p e1p c1n e1n ctrl ap an outp outn bp bn o1p o1n}
 cap xcs1p 3.1 6.75 {o1p g1}
 cap xcr1p 3.1 12.65 {c1p e1p}
 cap xcmp 4.4 19.2 {outp ctrl}
@@ -429,45 +431,47 @@ cap xccn 10 36.6 {zn outn}
 cap xckn 14.1 51.85 {kn outn}
 
 # RISERS
-riser vdd 2.0
-riser vss 2.6
-riser vbp 3.2
-riser vbc 4.4
-riser vr1 5.6
-riser tail 6.2
-riser ib 7.4
-riser inp 8.6
-riser inn 9.8
-riser pd 11.0
-riser pdb 12.2
-riser cal 12.8
-riser calb 14.0
-riser p1 15.2
-riser p1b 15.8
-riser p2 17.0
-riser sn 17.6
-riser snb 18.8
-riser sh 20.0
-riser shb 20.6
-riser vcm 21.8
-riser ctrl 23.0
-riser outp 24.8
-riser outn 23.6
-riser o1p 26.0
-riser o1n 26.6
-riser g1 28.4
-riser kp 29.0
-riser kn 29.6
-riser zp 30.8
-riser zn 32.6
-riser ap 32.0
-riser bp 33.2
-riser an 34.4
-riser bn 35.0
-riser c1p 35.6
-riser e1p 36.2
-riser c1n 37.4
-riser e1n 38.0
+# Each p-side net mirrors its n-side twin about x = 30 um, and a quiet net sits between
+# two signal risers.
+riser inp 29.4
+riser inn 30.6
+riser vss 28.8
+riser vdd 31.2
+riser o1p 27.6
+riser o1n 32.4
+riser tail 26.4
+riser vbp 33.6
+riser outp 25.2
+riser outn 34.8
+riser vbc 24.0
+riser vr1 36.0
+riser kp 22.8
+riser kn 37.2
+riser ib 21.6
+riser vcm 38.4
+riser zp 20.4
+riser zn 39.6
+riser pd 19.2
+riser pdb 40.8
+riser g1 18.0
+riser cal 42.0
+riser ap 16.8
+riser an 43.2
+riser calb 15.6
+riser p1 44.4
+riser bp 14.4
+riser bn 45.6
+riser p1b 13.2
+riser p2 46.8
+riser c1p 12.0
+riser c1n 48.0
+riser sn 10.8
+riser snb 49.2
+riser e1p 9.6
+riser e1n 50.4
+riser sh 8.4
+riser shb 51.6
+riser ctrl 52.8
 
 # FINISH
 foreach name {n3 p5 p4 n2 n1 r3 r2 r1} {
