@@ -218,14 +218,14 @@ proc cap {name size x nets} {
     set ycentre [expr {$edge - $sign * $plate / 2.0}]
     place $cell $name $x $ycentre
 
-    set xbottom [expr {$x - $plate / 2.0 + 0.5}]
+    set xbottom [expr {$x - 1.2}]
     rect m5 [expr {$xbottom - 0.3}] $edge [expr {$xbottom + 0.3}] [expr {$edge + $sign * 1.0}]
     via 4 $xbottom [expr {$edge + $sign * 0.6}]
     stub m4 $xbottom [expr {$edge + $sign * 0.6}] [lindex $nets 1]
 
-    set xtop [expr {$x + $plate / 2.0 - 1.42}]
-    rect m6 [expr {$xtop - 0.82}] $ycentre [expr {$xtop + 0.82}] [expr {$edge + $sign * 3.0}]
-    rect m5 [expr {$xtop - 0.82}] [expr {$edge + $sign * 1.3}] [expr {$xtop + 0.82}] [expr {$edge + $sign * 3.0}]
+    set xtop [expr {$x + 1.2}]
+    rect m6 [expr {$xtop - 0.84}] $ycentre [expr {$xtop + 0.8}] [expr {$edge + $sign * 3.0}]
+    rect m5 [expr {$xtop - 0.84}] [expr {$edge + $sign * 1.3}] [expr {$xtop + 0.8}] [expr {$edge + $sign * 3.0}]
     rect via5 [expr {$xtop - 0.31}] [expr {$edge + $sign * 1.59}] [expr {$xtop + 0.31}] [expr {$edge + $sign * 2.21}]
     via 4 $xtop [expr {$edge + $sign * 2.7}]
     stub m4 $xtop [expr {$edge + $sign * 2.7}] [lindex $nets 0]
@@ -297,138 +297,138 @@ set rows {}
 set landings {}
 set risers {}
 # CAPACITORS BELOW
-caprow c2 above 20.0 {g1 c1p e1p c1n e1n ctrl ap an outp outn bp bn o1p o1n}
-cap xcs1p 3.1 6.75 {o1p g1}
-cap xcr1p 3.1 12.65 {c1p e1p}
-cap xcmp 4.4 19.2 {outp ctrl}
-cap xcrp 4.4 26.4 {ap bp}
-cap xcrn 4.4 33.6 {an bn}
-cap xcmn 4.4 40.8 {outn ctrl}
-cap xcr1n 3.1 47.35 {c1n e1n}
-cap xcs1n 3.1 53.25 {o1n g1}
+caprow c2 above 25.35 {g1 c1p e1p c1n e1n ctrl ap an outp outn bp bn o1p o1n}
+cap xcs1p 3.1 6.6 {o1p g1}
+cap xcr1p 3.1 12.6 {c1p e1p}
+cap xcmp 4.4 18.6 {outp ctrl}
+cap xcrp 4.4 25.8 {ap bp}
+cap xcrn 4.4 34.2 {an bn}
+cap xcmn 4.4 41.4 {outn ctrl}
+cap xcr1n 3.1 47.4 {c1n e1n}
+cap xcs1n 3.1 53.4 {o1n g1}
 
-row n3 n 39.3 0.5 {outp outn vcm vbp ctrl vr1 o1p o1n g1 vss} \
-    {kp kn ap an bp bn c1p e1p c1n e1n calb p1 sn}
-mos xukpn n 0.5 0.13 1 14.385 {kp outp calb}
-mos xsapn n 0.5 0.13 1 16.145 {ap vcm p1}
-mos xsbpn n 0.5 0.13 1 17.905 {bp vbp p1}
-mos xtapn n 0.5 0.13 1 19.665 {ap outp sn}
-mos xtbpn n 0.5 0.13 1 21.425 {bp ctrl sn}
-mos xrc1p n 0.5 0.13 1 23.185 {c1p vr1 p1}
-mos xre1p n 0.5 0.13 1 24.945 {e1p vr1 p1}
-mos xtc1pn n 0.5 0.13 1 26.705 {c1p o1p sn}
-mos xte1pn n 0.5 0.13 1 28.465 {e1p g1 sn}
-mos xte1nn n 0.5 0.13 1 30.225 {e1n g1 sn}
-mos xtc1nn n 0.5 0.13 1 31.985 {c1n o1n sn}
-mos xre1n n 0.5 0.13 1 33.745 {e1n vr1 p1}
-mos xrc1n n 0.5 0.13 1 35.505 {c1n vr1 p1}
-mos xtbnn n 0.5 0.13 1 37.265 {bn ctrl sn}
-mos xtann n 0.5 0.13 1 39.025 {an outn sn}
-mos xsbnn n 0.5 0.13 1 40.785 {bn vbp p1}
-mos xsann n 0.5 0.13 1 42.545 {an vcm p1}
-mos xuknn n 0.5 0.13 1 44.305 {kn outn calb}
+row n2 n 8.0 2.0 {shx vss} \
+    {pd pdb p1 p1b p2 snb sn cal calb shb sh ib vbc vbp}
+mos xipdn n 0.5 0.13 1 9.09 {pdb vss pd}
+mos xip1n n 0.5 0.13 1 10.85 {p1b vss p1}
+mos xnsn1 n 0.5 0.13 1 12.61 {snb vss p2}
+mos xnsn2 n 0.5 0.13 1 14.37 {snb vss pd}
+mos xisnn n 0.5 0.13 1 16.13 {sn vss snb}
+mos xicaln n 0.5 0.13 1 17.89 {calb vss cal}
+mos xnsh1 n 1 0.13 1 19.65 {shb shx p1}
+mos xnsh2 n 1 0.13 1 21.41 {shx vss calb}
+mos xishn n 0.5 0.13 1 23.17 {sh vss shb}
+mos xqib n 0.5 0.13 1 24.93 {ib vss pd}
+mos xqbc n 0.5 0.13 1 26.69 {vbc vss pd}
 
-row p5 p 55.25 1.0 {outp outn vcm vbp ctrl o1p o1n g1 vdd} \
-    {kp kn ap an bp bn c1p e1p c1n e1n cal p1b snb}
-mos xukpp p 1 0.13 1 17.905 {kp outp cal}
-mos xsapp p 1 0.13 1 19.665 {ap vcm p1b}
-mos xsbpp p 1 0.13 1 21.425 {bp vbp p1b}
-mos xtapp p 1 0.13 1 23.185 {ap outp snb}
-mos xtbpp p 1 0.13 1 24.945 {bp ctrl snb}
-mos xtc1pp p 0.5 0.13 1 26.705 {c1p o1p snb}
-mos xte1pp p 0.5 0.13 1 28.465 {e1p g1 snb}
-mos xte1np p 0.5 0.13 1 30.225 {e1n g1 snb}
-mos xtc1np p 0.5 0.13 1 31.985 {c1n o1n snb}
-mos xtbnp p 1 0.13 1 33.745 {bn ctrl snb}
-mos xtanp p 1 0.13 1 35.505 {an outn snb}
-mos xsbnp p 1 0.13 1 37.265 {bn vbp p1b}
-mos xsanp p 1 0.13 1 39.025 {an vcm p1b}
-mos xuknp p 1 0.13 1 40.785 {kn outn cal}
+row p4 p 8.0 2.0 {snx vdd} \
+    {pd pdb p1 p1b p2 snb sn cal calb shb sh ib vbc vbp}
+mos xipdp p 1 0.13 1 32.0 {pdb vdd pd}
+mos xip1p p 1 0.13 1 33.76 {p1b vdd p1}
+mos xpsn1 p 2 0.13 1 35.52 {snx vdd p2}
+mos xpsn2 p 2 0.13 1 37.28 {snb snx pd}
+mos xisnp p 1 0.13 1 39.04 {sn vdd snb}
+mos xicalp p 1 0.13 1 40.8 {calb vdd cal}
+mos xpsh1 p 1 0.13 1 42.56 {shb vdd p1}
+mos xpsh2 p 1 0.13 1 44.32 {shb vdd calb}
+mos xishp p 1 0.13 1 46.08 {sh vdd shb}
+mos xqbp p 1 0.13 1 47.84 {vbp vdd pdb}
 
-row p4 p 70.5 4.0 {snx outp outn ctrl vbp vcm vdd} \
-    {pd pdb p1 p1b p2 snb sn cal calb shb sh}
-mos xipdp p 1 0.13 1 17.905 {pdb vdd pd}
-mos xip1p p 1 0.13 1 19.665 {p1b vdd p1}
-mos xpsn1 p 2 0.13 1 21.425 {snx vdd p2}
-mos xpsn2 p 2 0.13 1 23.185 {snb snx pd}
-mos xisnp p 1 0.13 1 24.945 {sn vdd snb}
-mos xicalp p 1 0.13 1 26.705 {calb vdd cal}
-mos xpsh1 p 1 0.13 1 28.465 {shb vdd p1}
-mos xpsh2 p 1 0.13 1 30.225 {shb vdd calb}
-mos xishp p 1 0.13 1 31.985 {sh vdd shb}
-mos xqbp p 1 0.13 1 33.745 {vbp vdd pdb}
-mos xqctp p 1 0.13 1 35.505 {ctrl vcm pdb}
-mos xqopp p 1 0.13 1 37.265 {outp vcm pdb}
-mos xqonp p 1 0.13 1 39.025 {outn vcm pdb}
-mos xshp p 4 0.13 1 40.785 {outp outn shb}
+row p5 p 44.05 2.0 {outp outn vcm vbp ctrl o1p o1n g1 vdd} \
+    {kp kn ap an bp bn c1p e1p c1n e1n cal p1b snb pdb shb}
+mos xqopp p 1 0.13 1 14.13 {outp vcm pdb}
+mos xukpp p 1 0.13 1 15.89 {kp outp cal}
+mos xsapp p 1 0.13 1 17.65 {ap vcm p1b}
+mos xsbpp p 1 0.13 1 19.41 {bp vbp p1b}
+mos xtapp p 1 0.13 1 21.17 {ap outp snb}
+mos xtbpp p 1 0.13 1 22.93 {bp ctrl snb}
+mos xtc1pp p 0.5 0.13 1 24.69 {c1p o1p snb}
+mos xte1pp p 0.5 0.13 1 26.45 {e1p g1 snb}
+mos xshp p 2 0.13 2 28.21 {outp outn shb}
+mos xqctp p 1 0.13 1 30.48 {ctrl vcm pdb}
+mos xte1np p 0.5 0.13 1 32.24 {e1n g1 snb}
+mos xtc1np p 0.5 0.13 1 34.0 {c1n o1n snb}
+mos xtbnp p 1 0.13 1 35.76 {bn ctrl snb}
+mos xtanp p 1 0.13 1 37.52 {an outn snb}
+mos xsbnp p 1 0.13 1 39.28 {bn vbp p1b}
+mos xsanp p 1 0.13 1 41.04 {an vcm p1b}
+mos xuknp p 1 0.13 1 42.8 {kn outn cal}
+mos xqonp p 1 0.13 1 44.56 {outn vcm pdb}
 
-row n2 n 88.15 2.0 {shx outp outn ctrl o1p o1n vcm vss} \
-    {pd pdb p1 p1b p2 snb sn cal calb shb sh ib g1 vr1 vbc}
-mos xipdn n 0.5 0.13 1 13.505 {pdb vss pd}
-mos xip1n n 0.5 0.13 1 15.265 {p1b vss p1}
-mos xnsn1 n 0.5 0.13 1 17.025 {snb vss p2}
-mos xnsn2 n 0.5 0.13 1 18.785 {snb vss pd}
-mos xisnn n 0.5 0.13 1 20.545 {sn vss snb}
-mos xicaln n 0.5 0.13 1 22.305 {calb vss cal}
-mos xnsh1 n 1 0.13 1 24.065 {shb shx p1}
-mos xnsh2 n 1 0.13 1 25.825 {shx vss calb}
-mos xishn n 0.5 0.13 1 27.585 {sh vss shb}
-mos xqib n 0.5 0.13 1 29.345 {ib vss pd}
-mos xqg1 n 0.5 0.13 1 31.105 {g1 vss pd}
-mos xqr1 n 0.5 0.13 1 32.865 {vr1 vss pd}
-mos xqbc n 0.5 0.13 1 34.625 {vbc vss pd}
-mos xqo1p n 0.5 0.13 1 36.385 {o1p vss pd}
-mos xqo1n n 0.5 0.13 1 38.145 {o1n vss pd}
-mos xqctn n 0.5 0.13 1 39.905 {ctrl vcm pd}
-mos xqopn n 0.5 0.13 1 41.665 {outp vcm pd}
-mos xqonn n 0.5 0.13 1 43.425 {outn vcm pd}
-mos xshn n 2 0.13 1 45.185 {outp outn sh}
+row n3 n 63.3 2.0 {outp outn vcm vbp ctrl vr1 o1p o1n g1 vss} \
+    {kp kn ap an bp bn c1p e1p c1n e1n calb p1 sn pd sh}
+mos xqopn n 0.5 0.13 1 7.345 {outp vcm pd}
+mos xukpn n 0.5 0.13 1 9.105 {kp outp calb}
+mos xsapn n 0.5 0.13 1 10.865 {ap vcm p1}
+mos xsbpn n 0.5 0.13 1 12.625 {bp vbp p1}
+mos xtapn n 0.5 0.13 1 14.385 {ap outp sn}
+mos xtbpn n 0.5 0.13 1 16.145 {bp ctrl sn}
+mos xqo1p n 0.5 0.13 1 17.905 {o1p vss pd}
+mos xrc1p n 0.5 0.13 1 19.665 {c1p vr1 p1}
+mos xre1p n 0.5 0.13 1 21.425 {e1p vr1 p1}
+mos xtc1pn n 0.5 0.13 1 23.185 {c1p o1p sn}
+mos xte1pn n 0.5 0.13 1 24.945 {e1p g1 sn}
+mos xqg1 n 0.5 0.13 1 26.705 {g1 vss pd}
+mos xshn n 2 0.13 1 28.465 {outp outn sh}
+mos xqctn n 0.5 0.13 1 30.225 {ctrl vcm pd}
+mos xqr1 n 0.5 0.13 1 31.985 {vr1 vss pd}
+mos xte1nn n 0.5 0.13 1 33.745 {e1n g1 sn}
+mos xtc1nn n 0.5 0.13 1 35.505 {c1n o1n sn}
+mos xre1n n 0.5 0.13 1 37.265 {e1n vr1 p1}
+mos xrc1n n 0.5 0.13 1 39.025 {c1n vr1 p1}
+mos xqo1n n 0.5 0.13 1 40.785 {o1n vss pd}
+mos xtbnn n 0.5 0.13 1 42.545 {bn ctrl sn}
+mos xtann n 0.5 0.13 1 44.305 {an outn sn}
+mos xsbnn n 0.5 0.13 1 46.065 {bn vbp p1}
+mos xsann n 0.5 0.13 1 47.825 {an vcm p1}
+mos xuknn n 0.5 0.13 1 49.585 {kn outn calb}
+mos xqonn n 0.5 0.13 1 51.345 {outn vcm pd}
 
-row n1 n 106.8 7.0 {s5p s3p kp zp s3n s5n kn zn vss} \
+row n1 n 81.95 7.0 {s5p s3p kp zp s3n s5n kn zn vss} \
     {vbc o1p o1n outp outn g1 cal ib vbp vr1}
 mos xm5c n 5 0.3 4 6.045 {s5p outp vbc}
 mos xm5 n 4.25 0.3 2 10.015 {vss s5p o1p}
 mos xm3 n 3 0.3 2 12.625 {vss s3p g1}
 mos xm3c n 4 0.3 3 15.235 {s3p o1p vbc}
 mos xmkp n 4 0.13 1 18.525 {zp kp cal}
-res xrzp 1 5 22.205 109.8 {o1p zp}
+res xrzp 1 5 22.205 84.95 {o1p zp}
 mos xmb0 n 2 1 1 24.125 {ib vss ib}
 mos xmb1 n 2 1 2 26.755 {vss vbp ib}
 mos xmd1 n 0.6 0.3 1 30.765 {vr1 vss vr1}
 mos xmbcd n 0.6 2 1 32.695 {vbc vss vbc}
-res xrzn 1 5 38.245 109.8 {o1n zn}
+res xrzn 1 5 38.245 84.95 {o1n zn}
 mos xmkn n 4 0.13 1 40.165 {zn kn cal}
 mos xm4c n 4 0.3 3 41.925 {s3n o1n vbc}
 mos xm4 n 3 0.3 2 45.215 {vss s3n g1}
 mos xm6 n 4.25 0.3 2 47.825 {vss s5n o1n}
 mos xm6c n 5 0.3 4 50.435 {s5n outn vbc}
 
-row r3 t 122.65 3.5 {tail} \
+row r3 t 97.8 3.5 {tail} \
     {inp inn o1p o1n}
 mos xm1a p 3.5 0.2 4 23.085 {tail o1p inp}
 mos xm2a p 3.5 0.2 4 26.655 {tail o1n inn}
 mos xm2b p 3.5 0.2 4 30.225 {tail o1n inn}
 mos xm1b p 3.5 0.2 4 33.795 {tail o1p inp}
 
-row r2 p 131.4 5.0 {vdd} \
+row r2 p 106.55 5.0 {vdd} \
     {vbp vbc vr1 tail}
 mos xmp0 p 4.3 0.3 2 18.105 {vdd vbp vbp}
 mos xmbc p 2.15 0.3 1 20.715 {vbc vdd vbp}
 mos xmr1 p 2.15 0.3 1 22.645 {vr1 vdd vbp}
 mos xmt p 5 0.8 14 24.575 {vdd tail vbp}
 
-row r1 p 142.25 5.0 {xs vdd} \
+row r1 p 117.4 5.0 {xs vdd} \
     {ctrl pd outp outn}
 mos xm7 p 4.3 0.3 8 21.89 {xs outp ctrl}
 mos xmds p 5 0.13 4 28.58 {vdd xs pd}
 mos xm8 p 4.3 0.3 8 31.87 {xs outn ctrl}
 
 # CAPACITORS ABOVE
-caprow c1 below 157.6 {outp kp zp zn kn outn}
-cap xckp 14.1 8.15 {kp outp}
+caprow c1 below 132.75 {outp kp zp zn kn outn}
+cap xckp 14.1 7.8 {kp outp}
 cap xccp 10 23.4 {zp outp}
 cap xccn 10 36.6 {zn outn}
-cap xckn 14.1 51.85 {kn outn}
+cap xckn 14.1 52.2 {kn outn}
 
 # RISERS
 # Each p-side net mirrors its n-side twin about x = 30 um, and a quiet net sits between
@@ -474,12 +474,12 @@ riser shb 51.6
 riser ctrl 52.8
 
 # FINISH
-foreach name {n3 p5 p4 n2 n1 r3 r2 r1} {
+foreach name {n2 p4 p5 n3 n1 r3 r2 r1} {
     finishrow $name
 }
 finishwiring
 
-set spare {0.85 150.0 1.15 150.6}
+set spare {2.85 100.0 3.15 100.6}
 foreach net {vdd vss inp inn outp outn vcm vcmi ib p1 p2 cal pd} {
     pin $net [incr index]
 }
