@@ -471,7 +471,7 @@ riser e1p 9.6
 riser e1n 50.4
 riser sh 8.4
 riser shb 51.6
-riser ctrl 52.8
+riser ctrl 30.0
 
 # FINISH
 foreach name {n2 p4 p5 n3 n1 r3 r2 r1} {
