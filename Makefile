@@ -32,6 +32,16 @@ build/layout/ota1.gds: layout/ota1.tcl
 	@if grep -q '^Error' build/layout/ota1.log || [ ! -s $@ ]; then \
 	  cat build/layout/ota1.log; rm -f $@; exit 1; fi
 
+# Picture for the documents, rendered by KLayout with the kit's layer colours
+PYTHON_EXE ?= python3
+RENDER := import sys, klayout.lay as lay; view = lay.LayoutView(); \
+  view.set_config('background-color', '\#ffffff'); view.set_config('grid-visible', 'false'); \
+  view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[2]); \
+  view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 760, 1800)
+
+doc/ota1_layout.png: build/layout/ota1.gds
+	$(PYTHON_EXE) -c "$(RENDER)" $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
+
 # The drawn wires replace the schematic's wire estimates in LVS.
 build/layout/ota1.spice: cells/ota1.spice
 	mkdir -p build/layout

@@ -3,8 +3,8 @@ units microns
 snap internal
 
 # Devices sit in rows with their diffusion bottom on the row line. Every stripe and gate
-# drops a straight Metal2 stub onto its net's Metal3 track below or above the row, and
-# one Metal4 riser a net joins its tracks. Capacitors land on their tracks in Metal4.
+# runs a straight Metal2 stub to its net's Metal3 track below or above the row, and one
+# Metal4 riser a net joins its tracks. Capacitors reach their tracks in Metal4.
 
 proc ongrid {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -30,6 +30,7 @@ proc devcell {type params} {
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
         load $name -silent
         set full [dict merge [sg13g2::${type}_defaults] $params]
+        # gate contacts on top, joined across fingers
         if {[string match *mos $type]} {
             set full [dict merge $full {topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0}]
         }
@@ -114,8 +115,8 @@ proc stub {metal x y net} {
     dict lappend landings "$current $side $net" $x
 }
 
-# MOS with its diffusion from x up. Nets are those of the even stripes, the odd
-# stripes and the gate.
+# MOS with the left edge of its diffusion at x. The nets are those of the even
+# stripes, the odd stripes and the gate, which is tied on the right.
 proc mos {name kind w l nf x nets} {
     global rows current
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
@@ -203,7 +204,7 @@ proc finishrow {name} {
 proc caprow {name kind y nets} {
     global rows current
     set current $name
-    dict set rows $name [dict create kind cap y $y $kind $nets xmin 1e9 xmax -1e9]
+    dict set rows $name [dict create kind cap y $y $kind $nets]
 }
 
 # cap_cmim centred at x, the nets of its top and bottom plates. The bottom plate leaves
@@ -229,7 +230,6 @@ proc cap {name size x nets} {
     rect via5 [expr {$xtop - 0.31}] [expr {$edge + $sign * 1.59}] [expr {$xtop + 0.31}] [expr {$edge + $sign * 2.21}]
     via 4 $xtop [expr {$edge + $sign * 2.7}]
     stub m4 $xtop [expr {$edge + $sign * 2.7}] [lindex $nets 0]
-    widen [expr {$x - $plate / 2.0}] [expr {$x + $plate / 2.0}]
 }
 
 # RISERS AND PORTS
@@ -272,23 +272,18 @@ proc finishwiring {} {
     }
 }
 
+# Port label on the top end of the riser
 proc pin {net index} {
     global risers landings
-    if {[dict exists $risers $net]} {
-        set x [dict get $risers $net]
-        set ys {}
-        dict for {key xs} $landings {
-            lassign $key rowname side tracknet
-            if {$tracknet eq $net} {lappend ys [tracky $rowname $side $net]}
-        }
-        set y [lindex [lsort -real $ys] end]
-        box values [ongrid [expr {$x - 0.15}]] [ongrid [expr {$y - 0.15}]] [ongrid [expr {$x + 0.15}]] [ongrid [expr {$y + 0.15}]]
-        label $net c m4
-    } else {
-        # a port with no connection in the schematic
-        rect m4 {*}$::spare
-        label $net c m4
+    set x [dict get $risers $net]
+    set ys {}
+    dict for {key xs} $landings {
+        lassign $key rowname side tracknet
+        if {$tracknet eq $net} {lappend ys [tracky $rowname $side $net]}
     }
+    set y [lindex [lsort -real $ys] end]
+    box values [ongrid [expr {$x - 0.15}]] [ongrid [expr {$y - 0.15}]] [ongrid [expr {$x + 0.15}]] [ongrid [expr {$y + 0.15}]]
+    label $net c m4
     port make $index
 }
 
@@ -296,7 +291,10 @@ load ota1 -silent
 set rows {}
 set landings {}
 set risers {}
-# CAPACITORS BELOW
+
+# COMMON-MODE FEEDBACK CAPACITORS
+# Each p/n pair sits symmetric about the centre, in the order sense, refresh, sense,
+# refresh from the edge, so every pair shares its centroid.
 caprow c2 above 25.35 {g1 c1p e1p c1n e1n ctrl ap an outp outn bp bn o1p o1n}
 cap xcs1p 3.1 6.6 {o1p g1}
 cap xcr1p 3.1 12.6 {c1p e1p}
@@ -307,6 +305,9 @@ cap xcmn 4.4 41.4 {outn ctrl}
 cap xcr1n 3.1 47.4 {c1n e1n}
 cap xcs1n 3.1 53.4 {o1n g1}
 
+# CONTROL LOGIC AND BIAS CLAMPS
+# Both rows share one line and one net order above them, so a track that one row
+# extends to a riser meets only its own net in the other.
 row n2 n 8.0 2.0 {shx vss} \
     {pd pdb p1 p1b p2 snb sn cal calb shb sh ib vbc vbp}
 mos xipdn n 0.5 0.13 1 9.09 {pdb vss pd}
@@ -334,6 +335,7 @@ mos xpsh2 p 1 0.13 1 44.32 {shb vdd calb}
 mos xishp p 1 0.13 1 46.08 {sh vdd shb}
 mos xqbp p 1 0.13 1 47.84 {vbp vdd pdb}
 
+# ANALOG SWITCHES
 row p5 p 44.05 2.0 {outp outn vcm vbp ctrl o1p o1n g1 vdd} \
     {kp kn ap an bp bn c1p e1p c1n e1n cal p1b snb pdb shb}
 mos xqopp p 1 0.13 1 14.13 {outp vcm pdb}
@@ -384,6 +386,7 @@ mos xsann n 0.5 0.13 1 47.825 {an vcm p1}
 mos xuknn n 0.5 0.13 1 49.585 {kn outn calb}
 mos xqonn n 0.5 0.13 1 51.345 {outn vcm pd}
 
+# SECOND STAGE, CASCODES, LOADS AND BIAS
 row n1 n 81.95 7.0 {s5p s3p kp zp s3n s5n kn zn vss} \
     {vbc o1p o1n outp outn g1 cal ib vbp vr1}
 mos xm5c n 5 0.3 4 6.045 {s5p outp vbc}
@@ -403,13 +406,16 @@ mos xm4 n 3 0.3 2 45.215 {vss s3n g1}
 mos xm6 n 4.25 0.3 2 47.825 {vss s5n o1n}
 mos xm6c n 5 0.3 4 50.435 {s5n outn vbc}
 
-row r3 t 97.8 3.5 {tail} \
+# INPUT PAIR
+# In its own well on the tail, cells in the order xm1 xm2 xm2 xm1.
+row r3 p 97.8 3.5 {tail} \
     {inp inn o1p o1n}
 mos xm1a p 3.5 0.2 4 23.085 {tail o1p inp}
 mos xm2a p 3.5 0.2 4 26.655 {tail o1n inn}
 mos xm2b p 3.5 0.2 4 30.225 {tail o1n inn}
 mos xm1b p 3.5 0.2 4 33.795 {tail o1p inp}
 
+# TAIL AND BIAS PMOS
 row r2 p 106.55 5.0 {vdd} \
     {vbp vbc vr1 tail}
 mos xmp0 p 4.3 0.3 2 18.105 {vdd vbp vbp}
@@ -417,13 +423,14 @@ mos xmbc p 2.15 0.3 1 20.715 {vbc vdd vbp}
 mos xmr1 p 2.15 0.3 1 22.645 {vr1 vdd vbp}
 mos xmt p 5 0.8 14 24.575 {vdd tail vbp}
 
+# OUTPUT CURRENT SOURCES
 row r1 p 117.4 5.0 {xs vdd} \
     {ctrl pd outp outn}
 mos xm7 p 4.3 0.3 8 21.89 {xs outp ctrl}
 mos xmds p 5 0.13 4 28.58 {vdd xs pd}
 mos xm8 p 4.3 0.3 8 31.87 {xs outn ctrl}
 
-# CAPACITORS ABOVE
+# COMPENSATION CAPACITORS
 caprow c1 below 132.75 {outp kp zp zn kn outn}
 cap xckp 14.1 7.8 {kp outp}
 cap xccp 10 23.4 {zp outp}
@@ -431,8 +438,10 @@ cap xccn 10 36.6 {zn outn}
 cap xckn 14.1 52.2 {kn outn}
 
 # RISERS
-# Each p-side net mirrors its n-side twin about x = 30 um, and a quiet net sits between
-# two signal risers.
+# Each p-side net mirrors its n-side twin about x = 30 um and a quiet net sits between
+# two signal risers, while ctrl runs on the centre line. With o1p beside o1n and outn
+# beside ctrl, the extracted phase margin at tt was 4 degrees lower.
+riser ctrl 30.0
 riser inp 29.4
 riser inn 30.6
 riser vss 28.8
@@ -471,7 +480,6 @@ riser e1p 9.6
 riser e1n 50.4
 riser sh 8.4
 riser shb 51.6
-riser ctrl 30.0
 
 # FINISH
 foreach name {n2 p4 p5 n3 n1 r3 r2 r1} {
@@ -479,8 +487,15 @@ foreach name {n2 p4 p5 n3 n1 r3 r2 r1} {
 }
 finishwiring
 
-set spare {2.85 100.0 3.15 100.6}
-foreach net {vdd vss inp inn outp outn vcm vcmi ib p1 p2 cal pd} {
+# PORTS
+# vcmi has no connection in the schematic, so its label sits on a piece of its own.
+foreach net {vdd vss inp inn outp outn vcm} {
+    pin $net [incr index]
+}
+rect m4 2.85 100.0 3.15 100.6
+label vcmi c m4
+port make [incr index]
+foreach net {ib p1 p2 cal pd} {
     pin $net [incr index]
 }
 

@@ -16,7 +16,7 @@ An 8-bit, 10 MS/s fully differential switched-capacitor pipeline ADC on IHP SG13
           +--------------------------------------------------------------+
 ```
 
-The design is described in doc/architecture.md, the review of its plan in doc/design_review.rst, the failures met on the way in doc/failures.md, the figures in doc/datasheet.md, and the cost of simulating the converter in doc/simulation.md.
+The design is described in doc/architecture.md, the review of its plan in doc/design_review.rst, the failures met on the way in doc/failures.md, the figures in doc/datasheet.md, and the cost of simulating the converter in doc/simulation.md. The drawing of the stage-1 amplifier and its extracted phase margins are in the document Stage-1 layout.
 
 ## Results
 
@@ -47,7 +47,7 @@ The test-loop figures come from `signoff sim` runs of the deltasigma bench on co
 
 ## Tools
 
-The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interface, Icarus Verilog 13, tclsh 8.6, gnuplot (for the plot of make sim), GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every row of the specification on the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, which CI prints.
+The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interface, Icarus Verilog 13, tclsh 8.6, gnuplot (for the plot of make sim), GNU make, Magic 8.3 for the layout, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The layout picture needs KLayout's Python module (`PYTHON_EXE`). `signoff` judges every row of the specification on the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, which CI prints.
 
 ## Use
 
@@ -55,6 +55,8 @@ The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interf
 |---|---|
 | `make sim` | builds the digital block, runs the coherent 64-sample sine on the whole converter at the typical corner, prints its SNDR and plots its spectrum to doc/sine_fft_tt.png |
 | `make test` | what CI runs: the Tcl and SystemVerilog tests, then `signoff run signoff/adc.toml`, then the open items, ending with a line `N passed, N failed` |
+| `make layout` | draws ota1 in Magic from layout/ota1.tcl into build/layout/ota1.gds, with the LVS schematic beside it; `signoff run signoff/stage1.toml` then checks it (DRC, LVS, extraction) |
+| `make doc/ota1_layout.png` | renders the layout picture of the documents |
 | `make deltasigma` | the 128-cycle test loop at tt, ss_cold and ff_hot, outside CI (about an hour of CPU a corner) |
 | `make crossings` | the shortest block benches at the crossings of the specification's ranges, outside CI |
 

@@ -51,3 +51,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **"no such vector" after a second `linearize`.** `linearize` makes a new plot that holds only the vectors it was given, so a second `linearize` in the same control section found none of the others. Fix: `setplot tran1` before each further `linearize`.
 - **"no such vector" for a node at a subcircuit port.** A net that leaves a subcircuit through a port takes the name of the net outside it, so `v(xloop.vcmi)` did not exist while `v(vcmi)` did. Fix: port nets are probed by their outer name, and the initial-state file names them so (xadc.vcmi, xadc.r2p).
+
+## Layout
+
+- **Extracted phase margin 58.8 degrees at tt.** The first cut of ota1 put the Metal4 risers of o1p and o1n side by side over about 100 um, and those of outn and ctrl too, which added 19 fF between o1p and o1n and 26 fF between outn and ctrl. Fix: the risers of p-side nets mirror their n-side twins about the centre line, with a supply or bias riser between two signal risers, now 63.2 degrees at tt.
+- **V2.b and M2.b at the tap ties.** A tie from the tap strip every 4 um landed on the tap net's track within 0.2 um of a device stub of the same net. Fix: a tie closer than 0.6 um to such a stub moves onto it.
+- **EXTBlock over half the cell.** Magic reads a MASKHINTS property in the current units, so values written in internal units drew a block about 200 times too large. Fix: the values are written in microns.
+- **Calibration-mode margin 56.6 degrees and common-mode margin 54.1 degrees at ss_cold, extracted.** The schematic gives 73.8 and 75.5. Grounded wiring capacitance explains about half of the calibration-mode loss, and the coupling of ctrl to the outputs the common-mode loss (Stage-1 layout, section Results). Not yet mended, and listed as open.
