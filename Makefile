@@ -48,7 +48,7 @@ build/layout/ota1.spice: cells/ota1.spice
 	grep -v '; wire estimate$$' $< > $@
 
 # CONTINUOUS INTEGRATION
-test: rtl
+test: rtl layout
 	tclsh tests/run.tcl
 
 # SINE AT TYPICAL

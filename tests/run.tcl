@@ -33,7 +33,11 @@ foreach bench [lsort [glob -nocomplain tb/*_tb.sv]] {
 }
 
 # SIGN-OFF
-run_step "signoff run" [list signoff run signoff/adc.toml]
+# Every configuration in signoff/, the short drawn-cell one first.
+foreach config [lsort -decreasing [glob signoff/*.toml]] {
+    if {[string match *.limits.toml $config]} continue
+    run_step "signoff run [file tail $config]" [list signoff run $config]
+}
 
 puts "== open items (signoff/pending)"
 set handle [open signoff/pending]

@@ -54,7 +54,7 @@ The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interf
 | Command | What it does |
 |---|---|
 | `make sim` | builds the digital block, runs the coherent 64-sample sine on the whole converter at the typical corner, prints its SNDR and plots its spectrum to doc/sine_fft_tt.png |
-| `make test` | what CI runs: the Tcl and SystemVerilog tests, then `signoff run signoff/adc.toml`, then the open items, ending with a line `N passed, N failed` |
+| `make test` | what CI runs: the Tcl and SystemVerilog tests, the layout, then `signoff run` on each configuration of signoff/ (stage1.toml, then adc.toml), then the open items, ending with a line `N passed, N failed` |
 | `make layout` | draws ota1 in Magic from layout/ota1.tcl into build/layout/ota1.gds, with the LVS schematic beside it; `signoff run signoff/stage1.toml` then checks it (DRC, LVS, extraction) |
 | `make doc/ota1_layout.png` | renders the layout picture of the documents |
 | `make deltasigma` | the 128-cycle test loop at tt, ss_cold and ff_hot, outside CI (about an hour of CPU a corner) |

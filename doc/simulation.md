@@ -98,7 +98,7 @@ The clock vertices and the step limit were tried again on the test loop at tt, o
 | 10.5 cycles | settings in use | 4135 | 593 | 15624 |
 | 10.5 cycles | xtrtol 7 | 3132 | 246 | 12089 |
 
-The vertices cost at most 6 % of the iterations, so they stay. About 70 % of the accepted points of a loop cycle lie within 4 ns after its two edges, where the comparators regenerate and the phases and bootstraps switch, about 45 ps apart, and the rest are the 1 ns limit in the settled parts. xtrtol 7 cut the loop's iterations by 23 %, and the integrator state at the end of eight amplify phases agreed with the settings in use within 0.2 mV.
+The vertices cost at most 6 % of the iterations, so they stay. About 70 % of the accepted points of a loop cycle lie within 4 ns after its two edges, where the comparators regenerate and the phases and bootstraps switch, about 45 ps apart, and the rest are the 1 ns limit in the settled parts. xtrtol 7 cut the loop's iterations by 23 %, and the integrator state at the end of eight amplify phases agreed with the settings in use within 0.2 mV. The 64-sample sine at tt (commit 8118acf, `signoff sim` with xtrtol 7 in a copy of the configuration) then read 48.06 dB and 0.995 mW against 48.73 dB and 1.003 mW with the settings in use. SNDR moved by 0.67 dB, more than the 0.3 dB we allow, so xtrtol stays at 3. xtrtol acts only where XSPICE devices are present, so the settling bench does not see it.
 
 ## Cost of a cycle
 
