@@ -63,8 +63,10 @@ rinn innsrc inn 50
 * reaches, and close a unity-gain differential loop with the input common mode at vcmi.
 .param with_ota=0
 .if (with_ota == 1)
-vcmasrc vcma 0 0.6
-vibx ibx 0 0.5 ; stands in for the stage 2 and 3 bias inputs
+vcmasrc cmasrc 0 0.6
+rcma cmasrc vcma 50
+vibxsrc ibxsrc 0 0.5 ; stands in for the stage 2 and 3 bias inputs
+ribx ibxsrc ibx 50
 xbias vdd 0 low iba ibx ibx vcmi bias
 xa vdd 0 a_sp a_sn a_op a_on vcma vcmi iba low vdd low low ota1 ; amplify phase, conversion mode
 esn a_sn 0 vol='v(vcmi)+(v(a_op)-v(a_on))/2'
