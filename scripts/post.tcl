@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/post.tcl sine|settle|wake|deltasigma, run by signoff after a deck
+# Usage: tclsh scripts/post.tcl settle|wake|deltasigma, run by signoff after a deck
 # in the project root, with SIGNOFF_DIR and the corner's SIGNOFF_VDD and SIGNOFF_VDDD set.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here codes.tcl]
-source [file join $here sndr.tcl]
 source [file join $here settle.tcl]
 source [file join $here wake.tcl]
 source [file join $here decode.tcl]
@@ -51,17 +50,6 @@ proc post::code_times {first count} {
         lappend times [expr {(3.0 + $sample) * $period}]
     }
     return $times
-}
-
-proc post::sine {folder vddd} {
-    set rows [codes::read_table [file join $folder dout.txt] 16]
-    # Samples 0 and 1 are dropped while the bootstraps and CMFB settle from the operating point.
-    set values [codes::sample $rows [code_times 2 64] [expr {0.5 * $vddd}] 8]
-    set handle [open [file join $folder codes.txt] w]
-    puts $handle [join $values "\n"]
-    close $handle
-    sndr::write_spectrum $values [file join $folder spectrum.txt]
-    return [list sndr_db [sndr::sndr_db $values]]
 }
 
 # SETTLING
@@ -175,11 +163,10 @@ proc post::row_at {rows time} {
 proc post::main {arguments} {
     set folder [environment SIGNOFF_DIR]
     switch -- [lindex $arguments 0] {
-        sine       {set result [sine $folder [environment SIGNOFF_VDDD]]}
         settle     {set result [settle $folder [environment SIGNOFF_VDD] {*}[lrange $arguments 1 end]]}
         wake       {set result [wake $folder [environment SIGNOFF_VDDD] [lindex $arguments 1]]}
         deltasigma {set result [deltasigma $folder [environment SIGNOFF_VDDD]]}
-        default    {error "usage: post.tcl sine|settle ?PHASE?|wake RELEASE|deltasigma"}
+        default    {error "usage: post.tcl settle ?PHASE?|wake RELEASE|deltasigma"}
     }
     foreach {name value} $result {
         puts [format "%s = %.4f" $name $value]

@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here post.tcl]
+source [file join $here sndr.tcl]
 
 namespace eval sine {
     variable samples 64

@@ -48,22 +48,6 @@ set rows {{0 0.0} {1 1.0} {2 1.0} {3 0.0} {4 1.0}}
 check crossing_rise [expr {[post::crossings $rows 1 0.5 rise] eq {0.5 3.5}}] [post::crossings $rows 1 0.5 rise]
 check crossing_fall [expr {[post::crossings $rows 1 0.5 fall] eq {2.5}}] [post::crossings $rows 1 0.5 fall]
 
-# SINE: samples 2 to 65 must be the ones read
-set ideal {}
-for {set n 0} {$n < 66} {incr n} {
-    lappend ideal [expr {int(round(127.5 + 113.0 * sin(2.0 * acos(-1) * 29 * ($n - 2) / 64 + 0.4)))}]
-}
-set path [folder]
-code_record [file join $path dout.txt] $ideal
-lassign [post::sine $path 1.2] name value
-set expected [sndr::sndr_db [lrange $ideal 2 end]]
-check sine_known_answer [near $value $expected 1e-9] "$value against $expected"
-set shifted [concat [lrange $ideal 1 end] 0]
-code_record [file join $path dout.txt] $shifted
-lassign [post::sine $path 1.2] name value
-check sine_window_offset [expr {$value < $expected - 3.0}] "$value against $expected"
-check sine_missing [catch {post::sine [folder] 1.2}]
-
 # SETTLE: exponential of 3 ns from the second p2 rise at 152 ns to its fall at 198 ns
 set lines {}
 for {set step 0} {$step <= 2500} {incr step} {
