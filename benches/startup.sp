@@ -4,8 +4,9 @@ Bias cell start-up from power-down release and from a supply ramp
 .include ../cells/ota23.spice
 
 * POWER-DOWN RELEASE AT 100 NS
-* The last sample outside 5 % of the final current marks the start. The ramp figure counts
-* from 90 % of the supply (0.9 us), and reads zero when the current is already there.
+* The last sample outside 5 % of the final current marks the start. The release figure counts
+* from the end of the pd edge, and the ramp figure from the start of the ramp at 0 ns, so it
+* holds the ramp itself; at ff_hot the current is there before the supply reaches 90 %.
 vdd vdd 0 {vdd}
 vpdsrc pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 rpd pdsrc pd 50
@@ -38,8 +39,7 @@ let n = length(ip)
 let tp = vecmax((abs(ip/ip[n-1]-1) gt 0.05)*time)
 let tr = vecmax((abs(ir/ir[n-1]-1) gt 0.05)*time)
 let start_pd = (tp-100.5e-9)*1e9
-let start_ramp = (tr-0.9e-6)*1e9
-let start_ramp = (start_ramp+abs(start_ramp))/2
+let start_ramp = tr*1e9
 echo "start_ns = $&start_pd"
 echo "start_ns = $&start_ramp"
 .endc
