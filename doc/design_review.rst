@@ -161,5 +161,15 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 8
      - The offset bench feeds the amplifier pass from ideal sources, and the spectrum plot shows the DC bin and runs past Nyquist.
      - minor
-     - Open.
-     - listed as open
+     - Mended. The amplifier pass takes vcma and the spare bias inputs through 50 ohm like every other bench source. At tt the 16 samples read the same before and after, to within 1e-8 mV: error_mv -15.0 to +12.4 at 3 sigma, ota_offset_mv sigma 3.21 mV, -3.42 to +5.70. The plot leaves out the DC bin and ends at bin 32; doc/sine_fft_tt.png is redrawn from the spectrum of the CI run of commit 9d72786.
+     - offset at tt, 16 samples (signoff sim, before and after); scripts/fft_plot.tcl in make sim
+   * - 9
+     - scripts/post.tcl keeps a sine path that only its own tests call, since the sine became a command bench.
+     - minor
+     - Mended. The path and its tests are removed. The command bench (scripts/sine_run.tcl) could not use it: it reads the codes of several segments, each after its own warm-up, where the path read one record from sample 2.
+     - tests/test_post.tcl, tests/test_sine_run.tcl
+   * - 10
+     - The supply-ramp case of startup reads 0 ns at ff_hot, because it counted from 90 % of the supply and the current is within 5 % before that.
+     - minor
+     - Mended. The figure counts from the start of the 1 us ramp, so it holds the ramp itself: 976.5 ns at tt, 844.1 at ff_hot and 982.4 at ss_cold, 17.6 ns inside the 1000 ns row (signoff sim, schematic). The release figure is unchanged (39.0, 48.6, 52.9 ns).
+     - startup at every corner
