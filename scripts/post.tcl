@@ -53,36 +53,98 @@ proc post::code_times {first count} {
 }
 
 # SETTLING
-# Residue of one amplify phase (0 is the first), from the p2 rise to the fall of p2e,
-# where stage 2 samples it. Columns: time, p2, residue, p2e.
-proc post::settle {folder vdd {phase 2}} {
-    set rows [codes::read_table [file join $folder settle.txt] 4]
+# The settle bench writes one record a case, each with the columns time, p2, residue and p2e;
+# the slowest-decision case adds p1e and the decision t13 of the comparator at the threshold.
+# A case measures one amplify phase, by its index among the p2 rises of the record (0 is the
+# first) or the last one that ends within the record, from the p2 rise to the fall of p2e,
+# where stage 2 samples the residue. The row takes the slowest case.
+namespace eval post {
+    variable settle_cases {
+        full      settle.txt           4 2
+        threshold settle_threshold.txt 6 last
+    }
+}
+
+# Start and end of an amplify phase
+proc post::amplify_phase {rows vdd phase} {
     set rises [crossings $rows 1 [expr {0.5 * $vdd}] rise]
     set falls [crossings $rows 3 [expr {0.5 * $vdd}] fall]
+    set phases {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend phases [list $rise $fall]
+                break
+            }
+        }
+    }
+    if {$phase eq "last"} {
+        if {![llength $phases]} {
+            error "no amplify phase ends within the record"
+        }
+        return [lindex $phases end]
+    }
     if {[llength $rises] <= $phase} {
         error "the record holds [llength $rises] amplify phases, and [expr {$phase + 1}] are needed"
     }
-    set start [lindex $rises $phase]
-    set stop {}
-    foreach fall $falls {
-        if {$fall > $start} {
-            set stop $fall
-            break
-        }
-    }
-    if {$stop eq ""} {
+    if {[llength $phases] <= $phase} {
         error "amplify phase $phase does not end within the record"
     }
+    return [lindex $phases $phase]
+}
+
+# Seconds from the start of the phase until the residue stays within 0.1 %
+proc post::settle_phase {rows start stop} {
     set times {}
     set values {}
     foreach row $rows {
-        lassign $row time phase value
+        lassign $row time - value
         if {$time >= $start - 1e-9 && $time <= $stop} {
             lappend times $time
             lappend values $value
         }
     }
-    return [list settle_ns [expr {1e9 * [settle::settle_time $times $values $start]}]]
+    return [settle::settle_time $times $values $start]
+}
+
+# Seconds from the latching edge (the last fall of p1e before the phase) to the change of the
+# decision in column 5. The decision must change, or the comparator did not cross its threshold.
+proc post::decision_time {rows vdd start stop} {
+    set level [expr {0.5 * $vdd}]
+    set latch {}
+    foreach fall [crossings $rows 4 $level fall] {
+        if {$fall < $start} {
+            set latch $fall
+        }
+    }
+    if {$latch eq ""} {
+        error "p1e does not fall before the amplify phase at $start s"
+    }
+    foreach time [lsort -real [concat [crossings $rows 5 $level rise] [crossings $rows 5 $level fall]]] {
+        if {$time > $latch && $time < $stop} {
+            return [expr {$time - $latch}]
+        }
+    }
+    error "the decision does not change after the latching edge at $latch s, so the input did not cross the threshold"
+}
+
+proc post::settle {folder vdd} {
+    variable settle_cases
+    set worst {}
+    set figures {}
+    foreach {case file columns phase} $settle_cases {
+        set rows [codes::read_table [file join $folder $file] $columns]
+        lassign [amplify_phase $rows $vdd $phase] start stop
+        set seconds [settle_phase $rows $start $stop]
+        lappend figures settle_${case}_ns [expr {1e9 * $seconds}]
+        if {$worst eq "" || $seconds > $worst} {
+            set worst $seconds
+        }
+        if {$columns == 6} {
+            lappend figures decide_ns [expr {1e9 * [decision_time $rows $vdd $start $stop]}]
+        }
+    }
+    return [list settle_ns [expr {1e9 * $worst}] {*}$figures]
 }
 
 # WAKE
@@ -163,10 +225,10 @@ proc post::row_at {rows time} {
 proc post::main {arguments} {
     set folder [environment SIGNOFF_DIR]
     switch -- [lindex $arguments 0] {
-        settle     {set result [settle $folder [environment SIGNOFF_VDD] {*}[lrange $arguments 1 end]]}
+        settle     {set result [settle $folder [environment SIGNOFF_VDD]]}
         wake       {set result [wake $folder [environment SIGNOFF_VDDD] [lindex $arguments 1]]}
         deltasigma {set result [deltasigma $folder [environment SIGNOFF_VDDD]]}
-        default    {error "usage: post.tcl settle ?PHASE?|wake RELEASE|deltasigma"}
+        default    {error "usage: post.tcl settle|wake RELEASE|deltasigma"}
     }
     foreach {name value} $result {
         puts [format "%s = %.4f" $name $value]

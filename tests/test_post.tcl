@@ -48,24 +48,67 @@ set rows {{0 0.0} {1 1.0} {2 1.0} {3 0.0} {4 1.0}}
 check crossing_rise [expr {[post::crossings $rows 1 0.5 rise] eq {0.5 3.5}}] [post::crossings $rows 1 0.5 rise]
 check crossing_fall [expr {[post::crossings $rows 1 0.5 fall] eq {2.5}}] [post::crossings $rows 1 0.5 fall]
 
-# SETTLE: exponential of 3 ns from the second p2 rise at 152 ns to its fall at 198 ns
-set lines {}
-for {set step 0} {$step <= 2500} {incr step} {
-    set time [expr {$step * 0.1e-9}]
-    set phase [expr {($time > 52e-9 && $time < 98e-9) || ($time > 152e-9 && $time < 198e-9) ? 1.2 : 0.0}]
-    set early [expr {($time > 52e-9 && $time < 96.5e-9) || ($time > 152e-9 && $time < 196.5e-9) ? 1.2 : 0.0}]
-    set value [expr {$time > 152e-9 && $time < 196.5e-9 ? -0.46 * (1.0 - exp(-($time - 152e-9) / 3e-9)) : 0.0}]
-    lappend lines "$time $phase $value $early"
+# SETTLE: amplify phases from the p2 rises at 52, 152 and 252 ns to the p2e falls 44.5 ns
+# later; the residue of the phase at 252 ns rises as an exponential of TAU ns. The
+# slowest-decision record adds p1e, falling at 50, 150 and 250 ns, and a decision that
+# changes DECIDE ns after the last fall.
+proc settle_record {path tau {decide ""}} {
+    set lines {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set phase 0.0
+        set early 0.0
+        set latch 1.2
+        foreach begin {52e-9 152e-9 252e-9} {
+            if {$time > $begin && $time < $begin + 46e-9} {set phase 1.2}
+            if {$time > $begin && $time < $begin + 44.5e-9} {set early 1.2}
+            if {$time > $begin - 2e-9 && $time < $begin + 48e-9} {set latch 0.0}
+        }
+        set value [expr {$time > 252e-9 && $time < 296.5e-9 ? -0.46 * (1.0 - exp(-($time - 252e-9) / ($tau * 1e-9))) : 0.0}]
+        set line "$time $phase $value $early"
+        if {$decide ne ""} {
+            set decision [expr {$decide >= 0 && $time > 250e-9 + $decide * 1e-9 ? 1.2 : 0.0}]
+            append line " $latch $decision"
+        }
+        lappend lines $line
+    }
+    write $path $lines
+    return $lines
 }
+proc settle_figures {path} {
+    set figures [post::settle $path 1.2]
+    return [list [lindex $figures 0] [dict get $figures settle_ns] [dict get $figures settle_full_ns] \
+                [dict get $figures settle_threshold_ns] [dict get $figures decide_ns]]
+}
+set slow [expr {3.0 * log(1000.0)}]
+set fast [expr {1.2 * log(1000.0)}]
 set path [folder]
-write [file join $path settle.txt] $lines
-lassign [post::settle $path 1.2 1] name value
-check settle_known_answer [near $value [expr {3.0 * log(1000.0)}] 0.2] $value
+settle_record [file join $path settle.txt] 3.0
+settle_record [file join $path settle_threshold.txt] 1.2 1.5
+lassign [settle_figures $path] name worst full threshold decide
+check settle_known_answer [expr {$name eq "settle_ns" && [near $full $slow 0.2] && [near $threshold $fast 0.1]}] "$full and $threshold"
+check settle_decision_time [near $decide 1.5 0.01] $decide
+check settle_worst_full_case [near $worst $slow 0.2] "$worst against $slow"
+settle_record [file join $path settle.txt] 1.2
+settle_record [file join $path settle_threshold.txt] 3.0 1.5
+lassign [settle_figures $path] name worst full threshold
+check settle_worst_threshold_case [expr {[near $worst $slow 0.2] && [near $full $fast 0.1] && [near $threshold $slow 0.2]}] "$worst from $full and $threshold"
+settle_record [file join $path settle_threshold.txt] 3.0 -1
+check settle_no_decision_change [catch {post::settle $path 1.2} message] $message
+settle_record [file join $path settle_threshold.txt] 3.0 50
+check settle_decision_after_phase [catch {post::settle $path 1.2} message] $message
+settle_record [file join $path settle_threshold.txt] 3.0
+check settle_threshold_columns [catch {post::settle $path 1.2} message] $message
+file delete [file join $path settle_threshold.txt]
+check settle_threshold_missing [catch {post::settle $path 1.2} message] $message
+settle_record [file join $path settle_threshold.txt] 3.0 1.5
+set lines [settle_record [file join $path settle.txt] 3.0]
 write [file join $path settle.txt] [lrange $lines 0 1700]
-check settle_cut_record [catch {post::settle $path 1.2 1}]
-check settle_missing_phase [catch {post::settle $path 1.2 2}]
+check settle_cut_record [catch {post::settle $path 1.2} message] $message
+write [file join $path settle.txt] [lrange $lines 0 2700]
+check settle_missing_phase [catch {post::settle $path 1.2} message] $message
 write [file join $path settle.txt] [lreplace $lines 100 100 "1e-8 1.2 0.0"]
-check settle_garbled [catch {post::settle $path 1.2 1}]
+check settle_garbled [catch {post::settle $path 1.2} message] $message
 
 # WAKE: codes 0 until sample 4, then 153 +-1; the code of sample 4 is registered at 650 ns
 set codes {0 0 0 0 153 154 153 152 153 153 154 153}
