@@ -70,9 +70,10 @@ xl2p r2p 0 cap_cmim w=10u l=10u
 xl2n r2n 0 cap_cmim w=10u l=10u
 xdiode3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* The stages start from zero charge (uic). In the full-scale case the amplify phase from the
-* second p2 rise of the record, the one at 152.8 ns, is measured up to the fall of p2e, where
-* stage 2 samples the residue; in the slowest-decision case the last amplify phase, from 852.8 ns.
+* The stages start from zero charge (uic). In the full-scale case the second amplify phase, from
+* 152.8 ns, is measured up to the fall of p2e, where stage 2 samples the residue (scripts/post.tcl
+* counts it as the third p2 rise, after the one at the start); in the slowest-decision case the
+* last amplify phase, from 852.8 ns.
 .control
 save v(r1p) v(r1n) v(p2) v(p2e) v(xs1.r9) v(xs1.r7)
 tran 0.1n 350n uic

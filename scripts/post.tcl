@@ -56,8 +56,9 @@ proc post::code_times {first count} {
 # The settle bench writes one record a case, each with the columns time, p2, residue and p2e;
 # the slowest-decision case adds p1e and the decision t13 of the comparator at the threshold.
 # A case measures one amplify phase, by its index among the p2 rises of the record (0 is the
-# first) or the last one that ends within the record, from the p2 rise to the fall of p2e,
-# where stage 2 samples the residue. The row takes the slowest case.
+# first, which in the bench's records is the start from zero charge) or the last one that ends
+# within the record, from the p2 rise to the fall of p2e, where stage 2 samples the residue.
+# The row takes the slowest case.
 namespace eval post {
     variable settle_cases {
         full      settle.txt           4 2
