@@ -141,8 +141,8 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 4
      - Settling is measured only with early decisions, never with the slowest one at a threshold.
      - serious
-     - Open.
-     - listed as open
+     - Mended. The comparator latch holds the last decision through its reset, so a DC input at a threshold would leave the DAC switching on the decision from the cycle before; the settle bench therefore has a second case in which the decision changes. A successive approximation on the comparator's own decisions finds the trip point of the +Vref/8 comparator, which lies 4.0 to 5.0 mV above its ladder tap; a cycle 2 mV below it decides low, and the measured cycle, within 0.5 mV above it, decides high, so the residue steps to about -Vref/2. settle_ns is the worse of the two cases. The decision comes 0.73 / 1.24 / 0.53 ns after the latching edge (tt / ss_cold / ff_hot), before p2 rises 2.1 / 3.2 / 1.6 ns after it, and the residue settles in 12.03 / 10.40 / 11.06 ns against 12.75 / 17.15 / 12.69 ns for the full-scale step, so the full-scale step still sets the row (signoff sim, schematic, solver settings unchanged). The second case makes the bench about 3.5 times as long (1270 ns of transient against 350).
+     - settle at every corner (settle_full_ns, settle_threshold_ns, decide_ns, input_above_tap_mv); tests/test_post.tcl (the worse of two unequal cases in either order, a decision that does not change fails)
    * - 5
      - Stage 2's comparators kick the ota1 output, +24 mV of threshold error at tt before mismatch.
      - serious
@@ -161,5 +161,15 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 8
      - The offset bench feeds the amplifier pass from ideal sources, and the spectrum plot shows the DC bin and runs past Nyquist.
      - minor
-     - Open.
-     - listed as open
+     - Mended. The amplifier pass takes vcma and the spare bias inputs through 50 ohm like every other bench source. At tt the 16 samples read the same before and after, to within 1e-8 mV: error_mv -15.0 to +12.4 at 3 sigma, ota_offset_mv sigma 3.21 mV, -3.42 to +5.70. The plot leaves out the DC bin and ends at bin 32; doc/sine_fft_tt.png is redrawn from the spectrum of the CI run of commit 9d72786.
+     - offset at tt, 16 samples (signoff sim, before and after); scripts/fft_plot.tcl in make sim
+   * - 9
+     - scripts/post.tcl keeps a sine path that only its own tests call, since the sine became a command bench.
+     - minor
+     - Mended. The path and its tests are removed. The command bench (scripts/sine_run.tcl) could not use it: it reads the codes of several segments, each after its own warm-up, where the path read one record from sample 2.
+     - tests/test_post.tcl, tests/test_sine_run.tcl
+   * - 10
+     - The supply-ramp case of startup reads 0 ns at ff_hot, because it counted from 90 % of the supply and the current is within 5 % before that.
+     - minor
+     - Mended. The figure counts from the start of the 1 us ramp, so it holds the ramp itself: 976.5 ns at tt, 844.1 at ff_hot and 982.4 at ss_cold, 17.6 ns inside the 1000 ns row (signoff sim, schematic). The release figure is unchanged (39.0, 48.6, 52.9 ns).
+     - startup at every corner
