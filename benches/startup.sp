@@ -6,7 +6,7 @@ Bias cell start-up from power-down release and from a supply ramp
 * POWER-DOWN RELEASE AT 100 NS
 * The last sample outside 5 % of the final current marks the start. The release figure counts
 * from the end of the pd edge, and the ramp figure from the start of the ramp at 0 ns, so it
-* holds the ramp itself; at ff_hot the current is there before the supply reaches 90 %.
+* holds the 200 ns ramp itself.
 vdd vdd 0 {vdd}
 vpdsrc pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 rpd pdsrc pd 50
@@ -20,9 +20,9 @@ xa1 vdd 0 vcmi vcmi a1p a1n vcm vcmi ib1 lo hi lo pd ota1
 xa2 vdd 0 vcmi vcmi a2p a2n vcm vcmi b2 hi lo pd ota23
 xa3 vdd 0 vcmi vcmi a3p a3n vcm vcmi b3 lo hi pd ota23
 
-* SUPPLY RAMP FROM ZERO IN 1 US, POWER-DOWN LOW
-vramp vddr 0 pwl(0 0 1u {vdd})
-vcmr vcmr 0 pwl(0 0 1u 0.6)
+* SUPPLY RAMP FROM ZERO IN 200 NS, POWER-DOWN LOW
+vramp vddr 0 pwl(0 0 200n {vdd})
+vcmr vcmr 0 pwl(0 0 200n 0.6)
 xbiasr vddr 0 lo r1 r2 r3 vcmir bias
 xdecr vcmir 0 cap_cmim w=45u l=45u
 vsenser r1 ir1 0
@@ -32,7 +32,7 @@ xr3 vddr 0 vcmir vcmir r3p r3n vcmr vcmir r3 lo vddr lo ota23
 
 .control
 set num_threads=1
-tran 1n 2u
+tran 1n 1u
 let ip = i(vsense)
 let ir = i(vsenser)
 let n = length(ip)
