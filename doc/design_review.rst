@@ -173,3 +173,44 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
      - minor
      - Mended. The figure counts from the start of the 1 us ramp, so it holds the ramp itself: 976.5 ns at tt, 844.1 at ff_hot and 982.4 at ss_cold, 17.6 ns inside the 1000 ns row (signoff sim, schematic). The release figure is unchanged (39.0, 48.6, 52.9 ns).
      - startup at every corner
+
+Review of the test-loop changes
+-------------------------------
+
+The changed plan of the stage-1 array and the test loop (alternating feedback drives, the sampling halves leaving the summing node on p2e, the precharge with clamped feedback plates, the stage-1 ladder opened in calibration) was reviewed against the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - 1
+     - With every feedback plate clamped to vrefn in the precharge, the plates rise 0.25 V to the output common mode when the drives reconnect them, and the summing node with them by 0.19 to 0.25 V at ss_cold. The top-plate switches and the input pair lose that much headroom for the first cycles.
+     - serious
+     - Mended. Halves 2, 3 and 6 are clamped to vrefp and 4, 5 and 7 to vrefn, in the same pattern on both sides, so the plates average 0.6 V and hold no differential charge.
+     - deltasigma at every corner (make deltasigma)
+   * - 2
+     - The plan does not order the clamp release against the feedback drives. An overlap would drive vrefn from the amplifier through the clamps and put up to 1.57 V on drive B's switch.
+     - minor
+     - Already ordered in the circuit and now written into the plan. The clamps release with pre, one gate after the clock fall, the top-plate switches one gate later, and drive B starts only from the top-plate drive.
+     - deltasigma at every corner (make deltasigma)
+   * - 3
+     - The plan gates the G1 reference switches only with the amplify phase, so in the loop a reference switch would fight drive A on each G1 half.
+     - serious (in the plan)
+     - Already so in the circuit, where the G1 drivers take the amplify phase gated by calb. Now written into the plan.
+     - deltasigma at every corner (make deltasigma)
+   * - 4
+     - busy falls with cal, while the codes of the last two loop cycles still leave the digital block unflagged.
+     - minor
+     - Open. Rule added for the sequencer: busy stays asserted until the first code made after cal falls has left.
+     - listed as open (sequencer)
+   * - 5
+     - A bootstrap pull-down off with the gate at 2.17 V would see more than 1.65 V.
+     - minor
+     - Already so in the cell, whose pull-down is cascoded by an NMOS with its gate on vdd. Now written into the plan.
+     - bootstrap cell (cascode)
+

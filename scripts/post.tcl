@@ -203,11 +203,11 @@ proc post::deltasigma {folder vddd} {
     set final [expr {($ones - 3) * $vref / 4.0}]
     set error [decode::error_pct $levels 0.0 $final $vin_loop $vref $cs_over_cf]
 
-    # Peak integrator output from the precharge p1 to the end of the run. The amplify
-    # phase in which cal rises still holds the last conversion sample on all eight halves,
-    # before the precharge clears it, so it is no loop cycle.
+    # Peak integrator output over the loop cycles. The amplify phase in which cal rises
+    # still holds the last conversion sample on all eight halves, and in the precharge p1
+    # the feedback halves are off the outputs, so neither is a loop cycle.
     set swing 0.0
-    set first [expr {$begin + 0.5 * $period}]
+    set first [expr {$begin + $period}]
     foreach row $rows {
         set time [lindex $row 0]
         if {$time >= $first && $time <= $end} {

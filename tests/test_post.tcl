@@ -173,9 +173,9 @@ set path [folder]
 set final [loop_record [file join $path loop.txt] 0.25]
 lassign [post::deltasigma $path 1.2] swing_name swing name value
 check loop_swing [expr {$swing_name eq "swing_v" && abs($swing - 0.4) < 1e-12}] $swing
-loop_record [file join $path loop.txt] 0.25 0 250 13200 {9000 -0.4 305 0.45}
+loop_record [file join $path loop.txt] 0.25 0 250 13200 {9000 -0.4 340 0.6 355 0.45}
 lassign [post::deltasigma $path 1.2] - swing
-check loop_swing_precharge [expr {abs($swing - 0.45) < 1e-12}] $swing
+check loop_swing_first_cycle [expr {abs($swing - 0.45) < 1e-12}] $swing
 set result [post::deltasigma $path 1.2]
 check loop_no_droop [expr {abs([dict get $result boost_droop_mv]) < 1e-9}] $result
 loop_record [file join $path loop.txt] 0.25 0 250 13200 {} {1 -0.003 4 0.007}

@@ -63,7 +63,7 @@ Leaves are one subcircuit a file in cells/ and are listed in the sign-off config
 | mdac | 8 half units of 15 fF a side, no calibration switches | vdd vss vinp vinn vrefp vrefn vcmi sump sumn outp outn t0..t5 tn0..tn5 ps pse pa pd | |
 | comparator | StrongARM with a signal pair and a threshold pair, SR latch | vdd vss inp inn refp refn clk outp outn pd | 3 ns decision for 1 mV at ss_cold |
 | ladder | 16 equal rppd segments between vrefp and vrefn | vrefp vrefn t1..t15 pd | 30 uA from the references |
-| bootstrap | bootstrapped gate drive for a group of NMOS switches with a common source | vdd vss in gate phase pd | Vgs about vdd at any source level |
+| bootstrap | bootstrapped gate drive for a group of NMOS switches with a common source, gate pull-down cascoded by an NMOS on vdd | vdd vss in gate phase pd | Vgs about vdd at any source level, no device over 1.65 V |
 | clkgen | non-overlapping and early phases, gated by pd | vddd vss clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb | 0.1 mW |
 
 For the amplifiers, p1 is the sampling phase of their own stage and p2 the amplify phase, so the stage-2 instance of ota23 gets the clock generator's p2 on its p1 port. The stage level uses the names ps, pse and pa (sampling, early sampling, amplify) for the same reason.
@@ -92,17 +92,18 @@ With S of two halves and F of six, the integrator follows
 
 where d[k] = sb0 + sb1 - 1 is the loop DAC level in {-1, 0, +1}. The two S bits come from stage 2's comparators at +Vref/8 (t2 bit 3) and -Vref/8 (t2 bit 2), captured on the falling clock edge, and the digital block swaps which S half gets which bit every cycle. The S halves leave the summing node on the fall of p2e, before their DAC switches open on the fall of p2. In the other order each opening DAC switch kicks its bottom plate into the integrator, by an amount that depends on its level.
 
-Before the run the F halves are precharged for one p1. Both feedback drives are off, the top plates are on vcmi and the bottom plates on vrefn on both sides, so the F halves hold no differential charge and the initial state x0 is zero whatever the amplifier does. Drive B starts only once the top-plate switches have opened. The amplifier outputs are shorted meanwhile, so that the first amplify phase starts near zero. The amplify phase in which cal rises still carries the last conversion sample of all eight halves, and it is not a loop cycle. The input is decoded from the N loop cycles as
+Before the run the F halves are precharged for one p1. Both feedback drives are off, the top plates are on vcmi, and clamps put the bottom plates of halves 2, 3 and 6 on vrefp and those of halves 4, 5 and 7 on vrefn, in the same pattern on both sides. The F halves therefore hold no differential charge, so the initial state x0 is zero whatever the amplifier does, and their bottom plates average the output common mode, so the summing node keeps its level when they rejoin the outputs. The clamps release with pre, ahead of the top-plate switches, and drive B starts only once the top-plate switches have opened. The amplifier outputs are shorted meanwhile, so that the first amplify phase starts near zero. The amplify phase in which cal rises still carries the last conversion sample of all eight halves, and it is not a loop cycle. The input is decoded from the N loop cycles as
 
     vin = Vref mean(d) + (cF / cS) (xN - x0) / N
 
 with xN the final state that stage 2 reads.
 
-The six stage-1 comparators take no part in the loop, because the loop DAC bits replace their decisions in mdac1. They are held in power-down while cal is high, by a kit OR gate of pd and cal on their pd input in stage 1, and their ladder is opened by the same gate. Their clock input is not gated, so the comparator clock path of conversion is unchanged. The open ladder halves the reference current, whose drop across the reference source impedance shortens the loop DAC step (about 1.2 % with both ladders on at tt). After the run the ladder recovers as it does after a wake.
+The DAC switches of G1 take the amplify phase gated by calb, so they stay open in calibration whatever the stage-1 latches hold. The six stage-1 comparators take no part in the loop, because the loop DAC bits replace their decisions in mdac1. They are held in power-down while cal is high, by a kit OR gate of pd and cal on their pd input in stage 1, and their ladder is opened by the same gate. Their clock input is not gated, so the comparator clock path of conversion is unchanged. The open ladder halves the reference current, whose drop across the reference source impedance shortens the loop DAC step (about 1.2 % with both ladders on at tt). After the run the ladder recovers as it does after a wake.
 
 ### Rules for the calibration still to be built
 
 - After any wake the converter converts at once with the last valid weights, or the nominal ones. An unfinished calibration resumes only when it is requested again, and a busy output shows a running calibration.
+- busy stays asserted until the code of the first sample taken after cal falls has left the digital block, so that no code made in calibration mode leaves unflagged.
 - The reference scaling r is estimated through stage 2's DAC and the back end, or after each comparator's offset has been cancelled, and the calibration draws include comparator offsets.
 - The test-loop decode removes the amplifier offset with a zero-input run or with runs of both input polarities.
 - Once stage 1 is drawn, a configuration of kind analog holds mdac1 with ota1 and repeats the settling and phase-margin rows at the same limits on the extracted netlist.
