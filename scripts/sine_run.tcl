@@ -13,9 +13,7 @@ namespace eval sine {
 }
 
 # A deck for one segment: the kit header, the cells, the levels and the bench body.
-# A retry runs with gear and the 0.5 ns step limit, the slower settings that never
-# stopped once the clock vertices were in place.
-proc sine::write_segment {root folder index kept {retry 0}} {
+proc sine::write_segment {root folder index kept} {
     variable warmup
     variable levels
     file mkdir $folder
@@ -44,12 +42,6 @@ proc sine::write_segment {root folder index kept {retry 0}} {
         if {[regexp {^\.param first=} $line]} {
             set line ".param first=[expr {$index * $kept}] warmup=$warmup kept=$kept"
         }
-        if {$retry && [regexp {^\.option method=} $line]} {
-            set line ".option method=gear"
-        }
-        if {$retry && [regexp {^tran } $line]} {
-            regsub {^(tran \S+ \S+) 0 \S+ uic$} $line {\1 uic} line
-        }
         lappend lines $line
     }
     set path [file join $folder segment.sp]
@@ -59,14 +51,21 @@ proc sine::write_segment {root folder index kept {retry 0}} {
     return $path
 }
 
-# Whether a segment's log ends in a step-size stop
-proc sine::stopped {path} {
-    if {[catch {open $path} handle]} {
-        return 0
-    }
+# Power of a segment from its log, which must hold no error and no step-size stop
+proc sine::segment_power {path} {
+    set handle [open $path]
     set log [read $handle]
     close $handle
-    return [regexp {[Tt]imestep too small} $log]
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*(Error|ERROR)\y|[Tt]imestep too small|simulation\(s\) aborted} $line]} {
+            error "[file tail [file dirname $path]]: $line"
+        }
+    }
+    if {![regexp {segment_power_mw\s*=\s*(\S+)} $log -> power] || ![string is double -strict $power]
+            || $power != $power || abs($power) > 1e3} {
+        error "[file tail [file dirname $path]] printed no power"
+    }
+    return $power
 }
 
 proc sine::main {arguments} {
@@ -84,33 +83,16 @@ proc sine::main {arguments} {
         error "build/rtl/adc_digital.vvp is missing: run make rtl"
     }
 
-    # One ngspice process a segment, each in its own folder. A segment that stops with
-    # 'timestep too small' runs once more with the slower settings.
-    set indices {}
+    # One ngspice process a segment, each in its own folder
+    set running {}
     for {set index 0} {$index < $segments} {incr index} {
-        lappend indices $index
+        set place [file join $folder segment$index]
+        write_segment $root $place $index $kept
+        lappend running [open [list | sh -c "cd '$place' && exec ngspice -b segment.sp > run.log 2>&1"] r]
     }
-    for {set retry 0} {$retry < 2 && [llength $indices]} {incr retry} {
-        set running {}
-        foreach index $indices {
-            set place [file join $folder segment$index]
-            write_segment $root $place $index $kept $retry
-            lappend running [open [list | sh -c "cd '$place' && exec ngspice -b segment.sp > run.log 2>&1"] r]
-        }
-        foreach channel $running {
-            # A run that fails is caught below from its log.
-            catch {close $channel}
-        }
-        set stopped {}
-        foreach index $indices {
-            if {[stopped [file join $folder segment$index run.log]]} {
-                lappend stopped $index
-            }
-        }
-        if {[llength $stopped] && !$retry} {
-            puts stderr "sine_run: segment [join $stopped {, }] stopped early and runs again with gear and a 0.5 ns step limit"
-        }
-        set indices $stopped
+    foreach channel $running {
+        # A run that fails is caught below from its log.
+        catch {close $channel}
     }
 
     # Codes and power of every segment, in record order
@@ -118,18 +100,7 @@ proc sine::main {arguments} {
     set powers {}
     for {set index 0} {$index < $segments} {incr index} {
         set place [file join $folder segment$index]
-        set handle [open [file join $place run.log]]
-        set log [read $handle]
-        close $handle
-        foreach line [split $log "\n"] {
-            if {[regexp {^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted} $line]} {
-                error "[file tail $place]: $line"
-            }
-        }
-        if {![regexp {segment_power_mw\s*=\s*(\S+)} $log -> power] || ![string is double -strict $power]} {
-            error "[file tail $place] printed no power"
-        }
-        lappend powers $power
+        lappend powers [segment_power [file join $place run.log]]
         set rows [codes::read_table [file join $place dout.txt] 16]
         lappend codes {*}[codes::sample $rows [post::code_times $warmup $kept] [expr {0.5 * $vddd}] 8]
     }

@@ -23,28 +23,27 @@ set levels [read $handle]
 close $handle
 check logic_linked [expr {[string first {sim_args=["./adc_digital.vvp"]} $levels] >= 0 && [string first {$ROOT} $levels] < 0}]
 
-# RETRY
-check first_run_trap [regexp {(?n)^\.option method=trap$} $text]
-check first_run_step_limit [regexp {(?n)^tran 0\.5n \$&tstop 0 1n uic$} $text]
-set deck [sine::write_segment $root [file join $folder segment1] 1 16 1]
-set handle [open $deck]
-set retried [read $handle]
-close $handle
-check retry_gear [expr {[regexp {(?n)^\.option method=gear$} $retried] && ![regexp {method=trap} $retried]}]
-check retry_default_step [regexp {(?n)^tran 0\.5n \$&tstop uic$} $retried]
-check retry_same_segment [regexp {(?n)^\.param first=16 warmup=5 kept=16$} $retried]
+# SETTINGS
+check trapezoidal [regexp {(?n)^\.option method=trap$} $text]
+check step_limit [regexp {(?n)^tran 0\.5n \$&tstop 0 1n uic$} $text]
 
-# STOPPED RUNS
-set log [file join $folder stopped.log]
-set handle [open $log w]
-puts $handle "doAnalyses: TRAN:  Timestep too small; time = 1.40028e-06, timestep = 1.25e-21: trouble with node \"xadc.xfront.x1.gate\""
-close $handle
-check stop_found [sine::stopped $log]
-set handle [open $log w]
-puts $handle "segment_power_mw = 1.0"
-close $handle
-check clean_run_not_stopped [expr {![sine::stopped $log]}]
-check missing_log_not_stopped [expr {![sine::stopped [file join $folder none.log]]}]
+# SEGMENT LOGS
+set log [file join $folder segment3 run.log]
+file mkdir [file dirname $log]
+proc log_text {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+log_text $log "segment_power_mw = 1.0021"
+check power_read [expr {[sine::segment_power $log] == 1.0021}]
+log_text $log "doAnalyses: TRAN:  Timestep too small; time = 1.40028e-06, timestep = 1.25e-21: trouble with node \"xadc.xfront.x1.gate\"\nsegment_power_mw = 1.0"
+check stop_fails [catch {sine::segment_power $log} message] $message
+log_text $log "Error: no such vector v(clk)\nsegment_power_mw = 1.0"
+check error_fails [catch {sine::segment_power $log} message] $message
+log_text $log "segment_power_mw = nan"
+check garbled_power_fails [catch {sine::segment_power $log} message] $message
+check missing_log_fails [catch {sine::segment_power [file join $folder none.log]} message] $message
 
 # BAD USE
 check segments_must_divide [catch {sine::main {5}} message] $message

@@ -52,6 +52,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Benches
 
 - **"no such vector" after a second `linearize`.** `linearize` makes a new plot that holds only the vectors it was given, so a second `linearize` in the same control section found none of the others. Fix: `setplot tran1` before each further `linearize`.
+- **An error line in a sine segment's log went unseen.** The check used `\b` for a word boundary, which in a Tcl regular expression is a backspace, so a line such as "Error: no such vector" passed as long as the power was printed. Found by a new test of the log check. Fix: `\y`, and a power that is not a finite number fails too.
 - **"no such vector" for a node at a subcircuit port.** A net that leaves a subcircuit through a port takes the name of the net outside it, so `v(xloop.vcmi)` did not exist while `v(vcmi)` did. Fix: port nets are probed by their outer name, and the initial-state file names them so (xadc.vcmi, xadc.r2p).
 
 ## Layout

@@ -108,4 +108,4 @@ The same 6.5-cycle deck at tt, with the settings in use below and the circuits o
 
 - Every bench: gear, reltol 1e-3, KLU, `xtrtol=3`.
 - Whole-converter decks (sine, wake, deltasigma): trapezoidal integration, a 1 ns step limit and the clock with vertices. The wake deck keeps reltol 5e-4.
-- A sine segment that stops runs once more with gear and the 0.5 ns limit. None of the ten sine segments, six wake runs and three test-loop runs made with the clock vertices has stopped, in the CI run of commit 9d72786 and the runs beside it.
+- A run that stops fails. The retry of a stopped sine segment with gear was dropped once no run with the clock vertices had stopped in the CI runs of commits 9d72786 and fbfa547 and about thirty sine segments, wake runs and test-loop runs beside them.
