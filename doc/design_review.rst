@@ -171,7 +171,7 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 10
      - The supply-ramp case of startup reads 0 ns at ff_hot, because it counted from 90 % of the supply and the current is within 5 % before that.
      - minor
-     - Mended. The figure counts from the start of the 1 us ramp, so it holds the ramp itself: 976.5 ns at tt, 844.1 at ff_hot and 982.4 at ss_cold, 17.6 ns inside the 1000 ns row (signoff sim, schematic). The release figure is unchanged (39.0, 48.6, 52.9 ns).
+     - Mended. The figure counts from the start of the ramp, so it holds the ramp itself. With the bench's 1 us ramp it read 976.5 ns at tt and 982.4 ns at ss_cold, too near the 1000 ns row to say anything of the cell, so the ramp now takes 200 ns. The figure is then 182.3 ns at tt, 196.3 ns at ss_cold and 204.5 ns at ff_hot, and the release figure 38.8, 53.3 and 48.6 ns (signoff sim on commit 9d06757, schematic).
      - startup at every corner
 
 Review of the test-loop changes
