@@ -91,8 +91,8 @@ Second review
    * - 2
      - In calibration mode the feedback halves' bootstrapped switches stay on for the whole run and their boosted gates are never refreshed; a ratio run (205 us) or a charge-loss run (1.64 ms) outlasts the gate charge.
      - serious
-     - Still open. The bootstrap droops about 9 mV/us at ff_hot with the switch held on, which the 128-cycle test loop (12.8 us) tolerates. The fix for the long runs is two parallel bootstrapped switches for each feedback group, conducting in overlapping alternate phases.
-     - listed as open
+     - Mended for the feedback halves of the test loop (G1 and G2), which alternate between two bootstrapped drives, so each boost is recharged every cycle (Review of the first cut, row 6). The G0 feedback drive of the ratio runs comes with the sequencer and needs the same pair.
+     - feedback_boost_droop on the deltasigma bench (make deltasigma); the G0 pair is listed as open (sequencer)
    * - 3
      - Reference scaling compares the predicted integrator state with stage 2's bins, whose edges carry the comparator offsets, so r can be wrong by 4 % and the corrected output lose 2 dB.
      - serious
@@ -151,8 +151,8 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 6
      - The calibration feedback bootstraps are never refreshed (9 mV/us droop at ff_hot).
      - serious
-     - Open.
-     - listed as open (review_feedback_refresh)
+     - Mended. Each feedback half has a second bootstrapped switch, and drives A and B alternate with an overlap in the gaps between the phases, so each boost is recharged every cycle. Between loop cycles 5 and 128 the largest change of a boost is +0.57 / -1.93 / +1.35 mV (tt / ss_cold / ff_hot), against 5 mV (runs of long/deltasigma.toml on commit c002782, schematic, outside CI).
+     - feedback_boost_droop, a row of the project's own on the deltasigma bench (make deltasigma)
    * - 7
      - The test-loop decode carries the ota1 offset, 1.2 % of full scale at 3 sigma.
      - serious

@@ -86,7 +86,15 @@ The full loop (130.5 cycles) then ran at each corner with the settings in use be
 | ss_cold | 50053 | 193220 | 61 min |
 | ff_hot | 48308 | 175817 | 56 min |
 
-That is about 1400 iterations and 27 CPU-s a cycle under load, for the 1365 devices of stages 1 and 2. A loop run therefore needs about twice the 35 minutes of wall time allowed for it, and stays outside CI.
+That is about 1400 iterations and 27 CPU-s a cycle under load, for the 1365 devices of stages 1 and 2. The alternating feedback drives and the precharge clamps then added about 80 devices (1446 in the loop). The loop on commit c002782, with four to ten other runs on the machine, took:
+
+| Corner | Time points | Iterations | Analysis time |
+|---|---|---|---|
+| tt | 52492 | 195863 | 74 min |
+| ss_cold | 50775 | 201085 | 78 min |
+| ff_hot | 49719 | 183660 | 66 min |
+
+A loop run therefore needs about twice the 35 minutes of wall time allowed for it, and stays outside CI.
 
 The clock vertices and the step limit were tried again on the test loop at tt, on a short deck of 7.2 cycles (0.72 us) with the DAC order mended (commit 8118acf without its feedback drives), and then the trapezoidal truncation tolerance on a deck of 10.5 cycles (1.05 us, commit 8118acf). Three to ten other runs shared the machine.
 
