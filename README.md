@@ -20,30 +20,31 @@ The design is described in doc/architecture.md, the review of its plan in doc/de
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 9d72786 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
+Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit a5abe81 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | sndr_typical | sine.sndr_db | >= 42 dB, tt | 48.73 |  |  |
 | sndr | sine.sndr_db | >= 38 dB | 48.73 | 46.00 | 48.09 |
 | power | sine.power_mw | <= 2.5 mW, tt | 1.00 |  |  |
-| settling | settle.settle_ns | <= 40 ns | 12.8 | 17.1 | 12.7 |
+| settling | settle.settle_ns | <= 40 ns | 12.8 | 17.2 | 12.9 |
 | phase_margin | stb.pm1_deg | >= 60 deg | 67.8 | 71.1 | 66.0 |
 | phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 80.7 | 75.5 | 86.3 |
 | phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 71.4 | 73.8 | 66.6 |
 | phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 69.0 | 73.3 | 67.4 |
 | phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 77.9 | 82.5 | 75.9 |
 | wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
-| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.35 |
-| startup, pd release | startup.start_ns | <= 1000 ns | 39.0 | 52.9 | 48.6 |
-| startup, supply ramp | startup.start_ns | <= 1000 ns | 76.5 | 82.4 | 0 (within 5 % before the ramp reaches 90 %) |
+| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.39 |
+| startup, pd release | startup.start_ns | <= 1000 ns | 38.8 | 53.3 | 48.6 |
+| startup, 200 ns supply ramp | startup.start_ns, from the start of the ramp | <= 1000 ns | 182.3 | 196.3 | 204.5 |
 | threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.0 to +12.4 (mean -1.3) | | |
 | (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 3.2, -3.4 to +5.7 | | |
-| deltasigma_swing | deltasigma.swing_v | <= 0.5 V | 0.536, unmet | 0.586, unmet | 0.521, unmet |
-| deltasigma_decode | deltasigma.decode_error_pct | +-0.5 % | -2.34, unmet | -0.88, unmet | -3.22, unmet |
+| deltasigma_swing | deltasigma.swing_v, over the 128 loop cycles | <= 0.5 V | 0.219 | 0.262 | 0.195 |
+| deltasigma_decode | deltasigma.decode_error_pct | +-0.5 % | +0.293 | 0.000 | +0.293 |
+| feedback_boost_droop (project's own) | deltasigma.boost_droop_mv, cycles 5 to 128 | +-5 mV | +0.57 | -1.93 | +1.35 |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
-The test-loop figures come from `signoff sim` runs of the deltasigma bench on commit fd92dda (same circuits and bench), outside CI. The loop costs about an hour of CPU a corner, so it is not yet part of the CI run (`make deltasigma` runs it), and both of its rows miss: the loop balances 12 to 35 mV below its 0.25 V input, for a cause not yet found. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
+The test-loop figures come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, with the same circuits and bench. They meet their rows at every corner, but the loop costs 66 to 78 CPU-minutes a corner, so CI does not run it and its rows stay open. ota1 is drawn and passes DRC and LVS (signoff/stage1.toml, run in CI), but its extraction misses the calibration-mode phase margin at ss_cold, so the converter benches still use its schematic. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
 
 ## Tools
 
