@@ -141,7 +141,7 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 4
      - Settling is measured only with early decisions, never with the slowest one at a threshold.
      - serious
-     - Mended. The comparator latch holds the last decision through its reset, so a DC input at a threshold would leave the DAC switching on the decision from the cycle before; the settle bench therefore has a second case in which the decision changes. A successive approximation on the comparator's own decisions finds the trip point of the +Vref/8 comparator, which lies 4.0 to 5.0 mV above its ladder tap; a cycle 2 mV below it decides low, and the measured cycle, within 0.5 mV above it, decides high, so the residue steps to about -Vref/2. settle_ns is the worse of the two cases. The decision comes 0.73 / 1.24 / 0.53 ns after the latching edge (tt / ss_cold / ff_hot), before p2 rises 2.1 / 3.2 / 1.6 ns after it, and the residue settles in 12.03 / 10.40 / 11.06 ns against 12.75 / 17.15 / 12.69 ns for the full-scale step, so the full-scale step still sets the row (signoff sim, schematic, solver settings unchanged). The second case makes the bench about 3.5 times as long (1270 ns of transient against 350).
+     - Mended. The comparator latch holds the last decision through its reset, so a DC input at a threshold would leave the DAC on the decision of the cycle before. The settle bench therefore has a second case in which the decision changes. A successive approximation on the comparator's own decisions finds the trip point of the +Vref/8 comparator, 4.0 to 5.0 mV above its ladder tap. A cycle 2 mV below it decides low, and the measured cycle, within 0.5 mV above it, decides high, so the residue steps to about -Vref/2. settle_ns is the worse of the two cases. The decision comes 0.73 / 1.24 / 0.53 ns after the latching edge (tt / ss_cold / ff_hot), before p2 rises 2.1 / 3.2 / 1.6 ns after it. The residue then settles in 12.03 / 10.40 / 11.06 ns against 12.75 / 17.15 / 12.69 ns for the full-scale step, so the full-scale step still sets the row (signoff sim, schematic, solver settings unchanged). The second case makes the bench about 3.5 times as long (1270 ns of transient against 350).
      - settle at every corner (settle_full_ns, settle_threshold_ns, decide_ns, input_above_tap_mv); tests/test_post.tcl (the worse of two unequal cases in either order, a decision that does not change fails)
    * - 5
      - Stage 2's comparators kick the ota1 output, +24 mV of threshold error at tt before mismatch.
