@@ -1,114 +1,124 @@
-Residue amplifier loop gains in the amplify phase
-.include ../cells/bias.spice
-.include ../cells/ota1.spice
-.include ../cells/ota23.spice
+Residue amplifier loop gains in the amplify phase, on the stage cells
+.include ../cells/flash.spice
 
-* SUPPLIES AND REFERENCES
+* SUPPLY AND CONTROL LEVELS
 vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 0.6
-rcm vcmsrc vcm 50
+vlosrc losrc 0 0
+rlo losrc lo 50
+vhisrc hisrc 0 {vdd}
+rhi hisrc hi 50
 vpdsrc pdsrc 0 0
 rpd pdsrc pd 50
-vlo lo 0 0
-vhi hi 0 {vdd}
-vboot boot 0 {0.6+vdd}
-.param acv=1 aci=0 acm=0 gm7=0 kill=0 cshort=1e-18
+
+* REFERENCES, COMMON MODE, INPUT, DECOUPLING
+vrefpsrc refpsrc 0 0.85
+rrefp refpsrc vrefp 50
+vrefnsrc refnsrc 0 0.35
+rrefn refnsrc vrefn 50
+vcmsrc cmsrc 0 0.6
+rcm cmsrc vcm 50
+vinsrc insrc 0 0.6
+rinp insrc inp 50
+rinn insrc inn 50
+xdecref1 vrefp vrefn cap_cmim w=58u l=58u
+xdecref2 vrefp vrefn cap_cmim w=58u l=58u
+xdecref3 vrefp vrefn cap_cmim w=58u l=58u
+xdecref4 vrefp vrefn cap_cmim w=58u l=58u
+xdeccm1 vcm 0 cap_cmim w=58u l=58u
+xdeccm2 vcm 0 cap_cmim w=58u l=58u
 
 * BIAS
 xbias vdd 0 pd iba ibs ibt vcmi bias
-xbias2 vdd 0 pd ibc ibx1 ibx2 vcmi2 bias
+xbias2 vdd 0 pd ibc ibg ibx vcmi2 bias
 xdec vcmi 0 cap_cmim w=45u l=45u
 xdec2 vcmi2 0 cap_cmim w=45u l=45u
-xspare1 ibx1 ibx1 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xspare2 ibx2 ibx2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xspare ibx ibx 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xladder vrefp vrefn r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 pd ladder
+
+* HELD BOOTSTRAPS
+* A boosted gate that conducts in the held phase has no DC path. It takes its level from a bench
+* source through 1 MH, as the servos below do, because through 1 Gohm the leakage of the boosted
+* node held it 0.15 V low at tt and 0.52 V low at ff_hot. The levels are those that the bootstrap
+* reaches with its switch load 20 ns into its phase in a transient: 0.90 vdd above the 0.6 V
+* source for two 4 um or eight 1 um switches, 0.88 vdd for four 4 um switches.
+vboot boot 0 {0.6+0.90*vdd}
+vboot4 boot4 0 {0.6+0.88*vdd}
+
+* NEXT STAGE IN ITS SAMPLING PHASE
+* Its amplifier is left out. The top plates hold the amplifier inputs on vcmi, and the output
+* reset holds its outputs together near vcm, so vcm stands in for them.
+.subckt sampling_stage vdd vss inp inn vrefp vrefn vcm vcmi boot r3 r5 r7 r9 r11 r13 hi lo pd
+xarray vdd vss inp inn vrefp vrefn vcmi sump sumn vcm vcm t0 t1 t2 t3 t4 t5 tn0 tn1 tn2 tn3 tn4 tn5
++ hi hi lo pd mdac
+lgp boot xarray.ginp 1e6
+lgn boot xarray.ginn 1e6
+xcmp0 vdd vss inp inn r3 r13 lo t0 tn0 pd comparator
+xcmp1 vdd vss inp inn r5 r11 lo t1 tn1 pd comparator
+xcmp2 vdd vss inp inn r7 r9 lo t2 tn2 pd comparator
+xcmp3 vdd vss inp inn r9 r7 lo t3 tn3 pd comparator
+xcmp4 vdd vss inp inn r11 r5 lo t4 tn4 pd comparator
+xcmp5 vdd vss inp inn r13 r3 lo t5 tn5 pd comparator
+.ends
 
 * STAGE 1, CONVERSION
-xa vdd 0 a_sp a_sn a_op a_on vcm vcmi iba lo hi lo pd ota1
-va_p a_xp a_op dc 0 ac {acv}
-ia_p 0 a_xp dc 0 ac {aci}
-va_n a_xn a_on dc 0 ac {-acv}
-ia_n 0 a_xn dc 0 ac {-aci}
-xa_sfp a_xp boot a_fp 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa_sfn a_xn boot a_fn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa_cfp a_fp a_sn cap_cmim w=4u l=4u m=2
-xa_cfn a_fn a_sp cap_cmim w=4u l=4u m=2
-xa_cdp a_sn vcm cap_cmim w=4u l=4u m=6
-xa_cdn a_sp vcm cap_cmim w=4u l=4u m=6
-cw_a_sn a_sn 0 30f ; wire estimate
-cw_a_sp a_sp 0 30f ; wire estimate
-xa_slp a_op boot a_lp 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xa_sln a_on boot a_ln 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xa_clp a_lp vcmi cap_cmim w=3.1u l=3.1u m=8
-xa_cln a_ln vcmi cap_cmim w=3.1u l=3.1u m=8
-ca_kp a_op 0 18f ; six comparator inputs
-ca_kn a_on 0 18f ; six comparator inputs
+* Mid code (t = 3). The loop is opened between the amplifier and the array outputs.
+xa_array vdd 0 inp inn vrefp vrefn vcmi a_sump a_sumn a_xp a_xn hi hi hi lo lo lo lo lo lo hi hi hi
++ lo lo hi hi pd lo lo lo lo lo mdac1
+xa vdd 0 a_sumn a_sump a_op a_on vcm vcmi iba lo hi lo pd ota1
+va_p a_xp a_op dc 0 ac 1
+ia_p 0 a_xp dc 0 ac 0
+va_n a_xn a_on dc 0 ac -1
+ia_n 0 a_xn dc 0 ac 0
+la_gfp boot xa_array.gf2 1e6
+la_gfn boot xa_array.gf2_n 1e6
+xa_next vdd 0 a_op a_on vrefp vrefn vcm vcmi boot r3 r5 r7 r9 r11 r13 hi lo pd sampling_stage
 cw_a_op a_op 0 30f ; wire estimate
 cw_a_on a_on 0 30f ; wire estimate
 
 * STAGE 1, CALIBRATION MODE
-xc vdd 0 c_sp c_sn c_op c_on vcm vcmi2 ibc lo hi hi pd ota1
-vc_p c_xp c_op dc 0 ac {acv}
-ic_p 0 c_xp dc 0 ac {aci}
-vc_n c_xn c_on dc 0 ac {-acv}
-ic_n 0 c_xn dc 0 ac {-aci}
-xc_sfp c_xp boot c_fp 0 sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xc_sfn c_xn boot c_fn 0 sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xc_cfp c_fp c_sn cap_cmim w=4u l=4u m=6
-xc_cfn c_fn c_sp cap_cmim w=4u l=4u m=6
-xc_cdp c_sn vcm cap_cmim w=4u l=4u m=2
-xc_cdn c_sp vcm cap_cmim w=4u l=4u m=2
-cw_c_sn c_sn 0 30f ; wire estimate
-cw_c_sp c_sp 0 30f ; wire estimate
-xc_slp c_op boot c_lp 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xc_sln c_on boot c_ln 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xc_clp c_lp vcmi2 cap_cmim w=3.1u l=3.1u m=8
-xc_cln c_ln vcmi2 cap_cmim w=3.1u l=3.1u m=8
-cc_kp c_op 0 18f ; six comparator inputs
-cc_kn c_on 0 18f ; six comparator inputs
+* Integration phase (p2) with the loop DAC at zero, where drive A holds the six feedback halves.
+xc_array vdd 0 inp inn vrefp vrefn vcmi2 c_sump c_sumn c_xp c_xn hi hi hi lo lo lo lo lo lo hi hi hi
++ lo lo hi hi pd hi lo hi lo lo mdac1
+xc vdd 0 c_sumn c_sump c_op c_on vcm vcmi2 ibc lo hi hi pd ota1
+vc_p c_xp c_op dc 0 ac 1
+ic_p 0 c_xp dc 0 ac 0
+vc_n c_xn c_on dc 0 ac -1
+ic_n 0 c_xn dc 0 ac 0
+lc_gf1p boot4 xc_array.gf1 1e6
+lc_gf1n boot4 xc_array.gf1_n 1e6
+lc_gf2p boot xc_array.gf2 1e6
+lc_gf2n boot xc_array.gf2_n 1e6
+xc_next vdd 0 c_op c_on vrefp vrefn vcm vcmi2 boot r3 r5 r7 r9 r11 r13 hi lo pd sampling_stage
 cw_c_op c_op 0 30f ; wire estimate
 cw_c_on c_on 0 30f ; wire estimate
 
 * STAGE 2
-xs vdd 0 s_sp s_sn s_op s_on vcm vcmi ibs lo hi pd ota23
-vs_p s_xp s_op dc 0 ac {acv}
-is_p 0 s_xp dc 0 ac {aci}
-vs_n s_xn s_on dc 0 ac {-acv}
-is_n 0 s_xn dc 0 ac {-aci}
-xs_sfp s_xp boot s_fp 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs_sfn s_xn boot s_fn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs_cfp s_fp s_sn cap_cmim w=3.1u l=3.1u m=2
-xs_cfn s_fn s_sp cap_cmim w=3.1u l=3.1u m=2
-xs_cdp s_sn vcm cap_cmim w=3.1u l=3.1u m=6
-xs_cdn s_sp vcm cap_cmim w=3.1u l=3.1u m=6
-cw_s_sn s_sn 0 20f ; wire estimate
-cw_s_sp s_sp 0 20f ; wire estimate
-xs_slp s_op boot s_lp 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs_sln s_on boot s_ln 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs_clp s_lp vcmi cap_cmim w=3.1u l=3.1u m=8
-xs_cln s_ln vcmi cap_cmim w=3.1u l=3.1u m=8
-cs_kp s_op 0 18f ; six comparator inputs
-cs_kn s_on 0 18f ; six comparator inputs
+xs_array vdd 0 inp inn vrefp vrefn vcmi s_sump s_sumn s_xp s_xn hi hi hi lo lo lo lo lo lo hi hi hi
++ lo lo hi pd mdac
+xs vdd 0 s_sumn s_sump s_op s_on vcm vcmi ibs lo hi pd ota23
+vs_p s_xp s_op dc 0 ac 1
+is_p 0 s_xp dc 0 ac 0
+vs_n s_xn s_on dc 0 ac -1
+is_n 0 s_xn dc 0 ac 0
+ls_gfp boot xs_array.gfbp 1e6
+ls_gfn boot xs_array.gfbn 1e6
+xs_next vdd 0 s_op s_on vrefp vrefn vcm vcmi boot r3 r5 r7 r9 r11 r13 hi lo pd sampling_stage
 cw_s_op s_op 0 30f ; wire estimate
 cw_s_on s_on 0 30f ; wire estimate
 
 * STAGE 3
-xt vdd 0 t_sp t_sn t_op t_on vcm vcmi ibt lo hi pd ota23
-vt_p t_xp t_op dc 0 ac {acv}
-it_p 0 t_xp dc 0 ac {aci}
-vt_n t_xn t_on dc 0 ac {-acv}
-it_n 0 t_xn dc 0 ac {-aci}
-xt_sfp t_xp boot t_fp 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt_sfn t_xn boot t_fn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt_cfp t_fp t_sn cap_cmim w=3.1u l=3.1u m=2
-xt_cfn t_fn t_sp cap_cmim w=3.1u l=3.1u m=2
-xt_cdp t_sn vcm cap_cmim w=3.1u l=3.1u m=6
-xt_cdn t_sp vcm cap_cmim w=3.1u l=3.1u m=6
-cw_t_sn t_sn 0 20f ; wire estimate
-cw_t_sp t_sp 0 20f ; wire estimate
-ct_kp t_op 0 9f ; three flash comparator inputs
-ct_kn t_on 0 9f ; three flash comparator inputs
-cw_t_op t_op 0 15f ; wire estimate
-cw_t_on t_on 0 15f ; wire estimate
+xt_array vdd 0 inp inn vrefp vrefn vcmi t_sump t_sumn t_xp t_xn hi hi hi lo lo lo lo lo lo hi hi hi
++ lo lo hi pd mdac
+xt vdd 0 t_sumn t_sump t_op t_on vcm vcmi ibt lo hi pd ota23
+vt_p t_xp t_op dc 0 ac 1
+it_p 0 t_xp dc 0 ac 0
+vt_n t_xn t_on dc 0 ac -1
+it_n 0 t_xn dc 0 ac 0
+lt_gfp boot xt_array.gfbp 1e6
+lt_gfn boot xt_array.gfbn 1e6
+xt_flash vdd 0 t_op t_on vrefp vrefn lo pd m0 m1 m2 flash
+cw_t_op t_op 0 20f ; wire estimate
+cw_t_on t_on 0 20f ; wire estimate
 
 * DC OPERATING POINT
 * The summing nodes and the CMFB nodes have no DC path in the amplify phase. Bench servos
@@ -123,10 +133,10 @@ lct ctt ctrl 1e6
 eg1 g1t 0 vol='(v(o1p)+v(o1n))/2'
 lg1 g1t g1 1e6
 .ends
-xva a_op a_on a_sp a_sn xa.ctrl xa.vbp xa.o1p xa.o1n xa.g1 vcm vcmi servo
-xvc c_op c_on c_sp c_sn xc.ctrl xc.vbp xc.o1p xc.o1n xc.g1 vcm vcmi2 servo
-xvs s_op s_on s_sp s_sn xs.ctrl xs.vbp xs.o1p xs.o1n xs.g1 vcm vcmi servo
-xvt t_op t_on t_sp t_sn xt.ctrl xt.vbp xt.o1p xt.o1n xt.g1 vcm vcmi servo
+xva a_op a_on a_sumn a_sump xa.ctrl xa.vbp xa.o1p xa.o1n xa.g1 vcm vcmi servo
+xvc c_op c_on c_sumn c_sump xc.ctrl xc.vbp xc.o1p xc.o1n xc.g1 vcm vcmi2 servo
+xvs s_op s_on s_sumn s_sump xs.ctrl xs.vbp xs.o1p xs.o1n xs.g1 vcm vcmi servo
+xvt t_op t_on t_sumn t_sump xt.ctrl xt.vbp xt.o1p xt.o1n xt.g1 vcm vcmi servo
 .nodeset v(xa.o1p)=0.45 v(xa.o1n)=0.45 v(xa.g1)=0.45 v(a_op)=0.6 v(a_on)=0.6
 .nodeset v(xc.o1p)=0.45 v(xc.o1n)=0.45 v(xc.g1)=0.45 v(c_op)=0.6 v(c_on)=0.6
 .nodeset v(xs.o1p)=0.45 v(xs.o1n)=0.45 v(xs.g1)=0.45 v(s_op)=0.6 v(s_on)=0.6
@@ -134,32 +144,48 @@ xvt t_op t_on t_sp t_sn xt.ctrl xt.vbp xt.o1p xt.o1n xt.g1 vcm vcmi servo
 
 * COMMON-MODE RETURN RATIO
 * Current into ctrl with the loop alive, then with the gm of the output sources cancelled by
-* bench VCCSs (Blackman): T = Z0/Z - 1. The gm itself is read with ctrl driven and the outputs
-* shorted to AC ground.
-ia_cm 0 xa.ctrl dc 0 ac {acm}
+* bench VCCSs (Blackman): T = Z0/Z - 1.
+ia_cm 0 xa.ctrl dc 0 ac 0.1m
 ea_cx a_cx 0 xa.ctrl 0 1
 ca_cx a_cx a_cxa 1
 ra_cx a_cxa 0 1
-ga_kp 0 a_op a_cxa 0 {kill*gm7}
-ga_kn 0 a_on a_cxa 0 {kill*gm7}
-va_am a_op a_am 0
-ca_am a_am 0 {cshort}
+ga_kp 0 a_op a_cxa 0 0
+ga_kn 0 a_on a_cxa 0 0
+
+* GM OF THE OUTPUT SOURCES
+* Read on a second ota1 at the operating point of xa, with ctrl driven and both outputs shorted
+* to AC ground, so that no loop current reaches the short. It has its own control levels so that
+* nothing it does reaches the loops under test.
+vglosrc glosrc 0 0
+rglo glosrc glo 50
+vghisrc ghisrc 0 {vdd}
+rghi ghisrc ghi 50
+vgpdsrc gpdsrc 0 0
+rgpd gpdsrc gpd 50
+vgcmsrc gcmsrc 0 0.6
+rgcm gcmsrc gvcm 50
+xg vdd 0 g_sumn g_sump g_op g_on gvcm vcmi ibg glo ghi glo gpd ota1
+ig_cm 0 xg.ctrl dc 0 ac 0.1u
+vg_ap g_op g_ap 0
+cg_ap g_ap 0 1
+vg_an g_on g_an 0
+cg_an g_an 0 1
+xvg g_op g_on g_sumn g_sump xg.ctrl xg.vbp xg.o1p xg.o1n xg.g1 gvcm vcmi servo
+.nodeset v(xg.o1p)=0.45 v(xg.o1n)=0.45 v(xg.g1)=0.45 v(g_op)=0.6 v(g_on)=0.6
 
 .control
 set num_threads=1
-ac dec 40 1e5 1e10
-let vxa = (v(a_xp)-v(a_xn))/2
-let ixa = (i(va_p)-i(va_n))/2
-let vxc = (v(c_xp)-v(c_xn))/2
-let ixc = (i(vc_p)-i(vc_n))/2
-let vxs = (v(s_xp)-v(s_xn))/2
-let ixs = (i(vs_p)-i(vs_n))/2
-let vxt = (v(t_xp)-v(t_xn))/2
-let ixt = (i(vt_p)-i(vt_n))/2
 
-alterparam acv=0
-alterparam aci=1
-reset
+* OPERATING POINT
+* The cells' logic and bootstraps never converge from the first Newton guess, so the operating
+* point goes straight to gmin stepping. A transient operating point would leave the 1 MH servos
+* unsettled, so it is switched off and a failed operating point stops the run.
+optran 0 1 1 0 1u 0
+
+* LOOP GAINS
+* Each ac run repeats the operating point, which costs more than the sweep, so the differential
+* loops and the common-mode loop share two runs. The injections are sized so that each moves
+* the other's measure by less than 0.01 degree.
 ac dec 40 1e5 1e10
 let vxa = (v(a_xp)-v(a_xn))/2
 let ixa = (i(va_p)-i(va_n))/2
@@ -169,27 +195,42 @@ let vxs = (v(s_xp)-v(s_xn))/2
 let ixs = (i(vs_p)-i(vs_n))/2
 let vxt = (v(t_xp)-v(t_xn))/2
 let ixt = (i(vt_p)-i(vt_n))/2
+let za = v(xa.ctrl)
+let gm = -real(i(vg_ap)[0]/v(xg.ctrl)[0])
+
+alter @va_p[acmag]=0
+alter @va_n[acmag]=0
+alter @vc_p[acmag]=0
+alter @vc_n[acmag]=0
+alter @vs_p[acmag]=0
+alter @vs_n[acmag]=0
+alter @vt_p[acmag]=0
+alter @vt_n[acmag]=0
+alter @ia_p[acmag]=1m
+alter @ia_n[acmag]=-1m
+alter @ic_p[acmag]=1m
+alter @ic_n[acmag]=-1m
+alter @is_p[acmag]=1m
+alter @is_n[acmag]=-1m
+alter @it_p[acmag]=1m
+alter @it_n[acmag]=-1m
+alter @ga_kp[gain]=$&gm
+alter @ga_kn[gain]=$&gm
+alter @ig_cm[acmag]=0
+ac dec 40 1e5 1e10
+let vxa = 1e3*(v(a_xp)-v(a_xn))/2
+let ixa = 1e3*(i(va_p)-i(va_n))/2
+let vxc = 1e3*(v(c_xp)-v(c_xn))/2
+let ixc = 1e3*(i(vc_p)-i(vc_n))/2
+let vxs = 1e3*(v(s_xp)-v(s_xn))/2
+let ixs = 1e3*(i(vs_p)-i(vs_n))/2
+let vxt = 1e3*(v(t_xp)-v(t_xn))/2
+let ixt = 1e3*(i(vt_p)-i(vt_n))/2
 let ta = -1/(1-1/(2*(ac1.ixa*vxa-ac1.vxa*ixa)+ac1.vxa+ixa))
 let tc = -1/(1-1/(2*(ac1.ixc*vxc-ac1.vxc*ixc)+ac1.vxc+ixc))
 let ts = -1/(1-1/(2*(ac1.ixs*vxs-ac1.vxs*ixs)+ac1.vxs+ixs))
 let t3 = -1/(1-1/(2*(ac1.ixt*vxt-ac1.vxt*ixt)+ac1.vxt+ixt))
-
-alterparam aci=0
-alterparam acm=1
-reset
-ac dec 40 1e5 1e10
-let za = v(xa.ctrl)
-
-alterparam cshort=1
-reset
-ac lin 1 1e5 1e5
-let g = -real(i(va_am)/v(xa.ctrl))
-alterparam gm7 = $&g
-alterparam cshort=1e-18
-alterparam kill=1
-reset
-ac dec 40 1e5 1e10
-let tcm = v(xa.ctrl)/ac3.za - 1
+let tcm = v(xa.ctrl)/ac1.za - 1
 
 * PHASE AT THE UNITY CROSSING
 setplot ac2
@@ -204,7 +245,7 @@ let c = (a ge 0)*(b lt 0)
 let ph = mean(c*(pa+a/(a-b)*(pb-pa)))/mean(c)
 let pm1_deg = 180+ph-360*floor((ph+180)/360)
 echo "pm1_deg = $&pm1_deg"
-setplot ac5
+setplot ac2
 let tdb = db(tcm)
 let tph = 180/pi*cph(tcm)
 let n = length(tdb)
