@@ -136,8 +136,8 @@ The first cut (every leaf as transistors, converting at tt) was read as a design
    * - 3
      - The loop-gain bench uses a replica of each array with an ideal boosted gate, which an extraction could never replace.
      - serious
-     - Open.
-     - listed as open (stb_real_array)
+     - Mended. The bench holds the stage cells in the amplify phase (mdac1 with its bootstraps and ota1, mdac with ota23), each loaded by the next stage's array and comparators in their sampling phase, and opens each loop between the amplifier and the array outputs, so drawn cells can replace the schematics. On the schematic of commit 2225be4 it reads pm1 65.96 / 69.25 / 64.77, pm1_cm 94.33 / 87.27 / 96.67, pm1_cal 67.41 / 77.53 / 63.44, pm2 65.15 / 70.18 / 63.65 and pm3 74.22 / 79.61 / 72.00 degrees (tt / ss_cold / ff_hot). The real comparator inputs (16 fF each in reset, where the replica assumed 3 fF) take 1 to 3 degrees off every row. The arrays themselves move the rows by -1.4 to +0.7 degrees, except pm1_cal at ss_cold, which they raise by 5.1 degrees. The replica read the common-mode margin 13 to 16 degrees low, because its gm was read with one output shorted (Design failures, section Benches).
+     - stb at every corner (all five rows), and the planted fault ota1_cal_comp_polarity (pm1_cal 40.3 degrees at tt)
    * - 4
      - Settling is measured only with early decisions, never with the slowest one at a threshold.
      - serious

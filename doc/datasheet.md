@@ -97,4 +97,4 @@ The CI run took 53.2 minutes of wall time and 263 CPU-minutes. signoff/stage1.to
 - ngspice simulates no noise in a transient, so the sine and the settling runs are noiseless. The sampled kT/C noise is 0.2 mV rms differential at 200 fF a side, against 1.1 mV of quantization noise.
 - The whole-converter benches start from zero charge, because the operating point of the whole converter does not converge, and drop their first samples. The test loop starts instead from a set initial state of the bias and of both amplifiers' bias and common-mode nodes, with levels written as lines in vdd, and its request rises with the reset release, so cal rises on the third clock fall. The 64-sample record is converted in two segments of 32 samples at once, each after five warm-up samples, and the codes are put together in record order. The digital block answers each clock edge after 200 ps.
 - The whole-converter benches use trapezoidal integration with a 1 ns step limit, and their clock source has a vertex every 0.25 ns from 1 to 3.5 ns after each edge, which keeps ngspice clear of the 'timestep too small' stops described in the simulation-cost notes. A run that stops fails.
-- The loop-gain bench places each amplifier in a replica of its amplify-phase network: the same MIM half units, a kit NMOS as the feedback switch with its gate held one vdd above the output common mode, and the comparator inputs as capacitors.
+- The loop-gain bench holds each amplifier with its own array cell (mdac1 or mdac, with their bootstraps and DAC drivers) in the amplify phase, loaded by the next stage's array and comparators in their sampling phase. The boosted gates that conduct take their level from bench sources through 1 MH.

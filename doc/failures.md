@@ -54,6 +54,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **"no such vector" after a second `linearize`.** `linearize` makes a new plot that holds only the vectors it was given, so a second `linearize` in the same control section found none of the others. Fix: `setplot tran1` before each further `linearize`.
 - **An error line in a sine segment's log went unseen.** The check used `\b` for a word boundary, which in a Tcl regular expression is a backspace, so a line such as "Error: no such vector" passed as long as the power was printed. Found by a new test of the log check. Fix: `\y`, and a power that is not a finite number fails too.
 - **"no such vector" for a node at a subcircuit port.** A net that leaves a subcircuit through a port takes the name of the net outside it, so `v(xloop.vcmi)` did not exist while `v(vcmi)` did. Fix: port nets are probed by their outer name, and the initial-state file names them so (xadc.vcmi, xadc.r2p).
+- **Loop-gain bench on an unsettled operating point.** With the stage cells in the bench, gmin and source stepping failed and ngspice went on from a transient operating point of 10 us, in which the 1 MH servos had not settled (outputs at 0.77 V instead of 0.60 V, summing nodes at 0.46 V instead of 0.28 V at tt), with no error. Fix: the transient operating point is switched off, so a failed operating point fails the run, and the held bootstrap gates take their level through inductors (next entry), after which gmin stepping converges.
+- **Held bootstrap gates 0.15 to 0.52 V low.** In the loop-gain bench the bootstraps that conduct in the held phase took their charge from a bench source through 1 Gohm, and the leakage of the boosted node held the gate 0.15 V low at tt and 0.52 V low at ff_hot. Fix: 1 MH, as for the servos.
+- **Common-mode margin read 13 to 16 degrees low.** The gm of the output sources that the Blackman measure cancels was read with only outp shorted, so the differential loop through the array added the second stage's current to the short: 1.53 mS against 0.77 mS at tt on the stage cells. With that gm the replica bench read pm1_cm as 80.7 / 75.5 / 86.3 degrees (tt / ss_cold / ff_hot), against 97.0 / 88.6 / 100.1 with both outputs shorted. Fix: the gm is read with both outputs shorted, on a second ota1 at the operating point of the first.
+- **Common-mode injection moved pm1 by 0.19 degree.** At mid code the two sides of mdac1 put different switch types on halves of different groups, so a 1 A injection into ctrl in the same run as the differential injection showed up in pm1. Fix: 0.1 mA into ctrl and 1 mA for the differential current injection. The two shared runs then agree with separate runs to 0.0001 degree at tt.
 
 ## Layout
 

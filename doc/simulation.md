@@ -112,8 +112,23 @@ The vertices cost at most 6 % of the iterations, so they stay. About 70 % of the
 
 The same 6.5-cycle deck at tt, with the settings in use below and the circuits of commit 9d72786, took 2614 time points, 10138 iterations and 209 s of analysis on an otherwise idle machine, or 32 CPU-s a cycle with the start from zero charge included. The previous settings and circuits took 309 s (47.5 CPU-s a cycle). In the CI run the sine segments cost 35 to 39 CPU-s a cycle. Both are still above the 20 CPU-s that would let the test loop fit its 35 minutes.
 
+## Loop-gain bench
+
+The loop-gain bench holds about 3400 MOS devices in 12275 equations, against 1540 equations for the replica it replaced, and its cost is almost all operating point. The first Newton iteration never converges, because the floating n-wells of the bootstrap PMOS start at zero under sources at vdd, so each operating point comes from gmin stepping. Source stepping converges for stage 1 or stage 3 alone in 120 to 210 iterations but fails for the whole bench. A sweep of 201 frequencies takes under 3 s, and reading the netlist about 26 s.
+
+Each ac run repeats the operating point, so the bench makes two runs where the replica bench made five: the differential voltage injection with the common-mode injection and the gm read on a second ota1, then the differential current injection with the cancelled common-mode loop. The injections are sized so that the two runs agree with four separate runs to 0.0001 degree at tt.
+
+| Corner | Iterations per operating point | Iterations | CPU time |
+|---|---|---|---|
+| tt | 1416 | 2832 | 155 s |
+| ss_cold | 1414 | 2828 | 151 s |
+| ff_hot | 1736 | 3472 | 186 s |
+
+These are runs of commit 2225be4, each beside about twelve other ngspice processes on 8 cores. The replica bench took about 1325 iterations for each of its five operating points, and about 0.7 CPU-min a corner.
+
 ## Settings in use
 
 - Every bench: gear, reltol 1e-3, KLU, `xtrtol=3`.
+- Loop-gain bench: gmin stepping without a first Newton try, and no transient operating point, so a failed operating point fails the run.
 - Whole-converter decks (sine, wake, deltasigma): trapezoidal integration, a 1 ns step limit and the clock with vertices. The wake deck keeps reltol 5e-4.
 - A run that stops fails. The retry of a stopped sine segment with gear was dropped once no run with the clock vertices had stopped in the CI runs of commits 9d72786 and fbfa547 and about thirty sine segments, wake runs and test-loop runs beside them.
