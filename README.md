@@ -20,7 +20,7 @@ The design is described in doc/architecture.md, the review of its plan in doc/de
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit a5abe81 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
+Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 2f3cbd8 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -28,11 +28,11 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 | sndr | sine.sndr_db | >= 38 dB | 48.73 | 46.00 | 48.09 |
 | power | sine.power_mw | <= 2.5 mW, tt | 1.00 |  |  |
 | settling | settle.settle_ns | <= 40 ns | 12.8 | 17.2 | 12.9 |
-| phase_margin | stb.pm1_deg | >= 60 deg | 67.8 | 71.1 | 66.0 |
-| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 80.7 | 75.5 | 86.3 |
-| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 71.4 | 73.8 | 66.6 |
-| phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 69.0 | 73.3 | 67.4 |
-| phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 77.9 | 82.5 | 75.9 |
+| phase_margin | stb.pm1_deg | >= 60 deg | 66.0 | 69.2 | 64.8 |
+| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 94.3 | 87.3 | 96.7 |
+| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 67.4 | 77.5 | 63.4 |
+| phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 65.1 | 70.2 | 63.6 |
+| phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 74.2 | 79.6 | 72.0 |
 | wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
 | powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.39 |
 | startup, pd release | startup.start_ns | <= 1000 ns | 38.8 | 53.3 | 48.6 |
@@ -44,7 +44,7 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 | feedback_boost_droop (project's own) | deltasigma.boost_droop_mv, cycles 5 to 128 | +-5 mV | +0.57 | -1.93 | +1.35 |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
-The test-loop figures come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, with the same circuits and bench. They meet their rows at every corner, but the loop costs 66 to 78 CPU-minutes a corner, so CI does not run it and its rows stay open. ota1 is drawn and passes DRC and LVS (signoff/stage1.toml, run in CI), but its extraction misses the calibration-mode phase margin at ss_cold, so the converter benches still use its schematic. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
+The test-loop figures come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, with the same circuits and loop bench. The phase margins come from the loop-gain bench on the stage cells, which reads them 1 to 3 degrees below the replica bench of earlier runs, and pm1_cm 13 to 16 degrees above it. They meet their rows at every corner, but the loop costs 66 to 78 CPU-minutes a corner, so CI does not run it and its rows stay open. ota1 is drawn and passes DRC and LVS (signoff/stage1.toml, run in CI), but its extraction misses the calibration-mode phase margin at ss_cold, so the converter benches still use its schematic. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
 
 ## Tools
 

@@ -21,7 +21,7 @@ The converter is an 8-bit, 10 MS/s pipeline ADC with three 2.5-bit stages and a 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit a5abe81 (the circuits and benches of this commit). Nothing is extracted in these rows. The test-loop rows come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, which has the same circuits and bench, because the loop runs outside CI. They are met at every corner but not signed off, since CI does not run them.
+All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 2f3cbd8 (the circuits and benches of this commit). Nothing is extracted in these rows. The test-loop rows come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, which has the same circuits and loop bench, because the loop runs outside CI. They are met at every corner but not signed off, since CI does not run them.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -29,11 +29,11 @@ All figures are from the schematic with estimated wire loads, made by `signoff r
 | sndr | sine.sndr_db | >= 38 dB | 48.73 | 46.00 | 48.09 |
 | power | sine.power_mw | <= 2.5 mW, tt | 1.00 |  |  |
 | settling | settle.settle_ns | <= 40 ns | 12.8 | 17.2 | 12.9 |
-| phase_margin | stb.pm1_deg | >= 60 deg | 67.8 | 71.1 | 66.0 |
-| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 80.7 | 75.5 | 86.3 |
-| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 71.4 | 73.8 | 66.6 |
-| phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 69.0 | 73.3 | 67.4 |
-| phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 77.9 | 82.5 | 75.9 |
+| phase_margin | stb.pm1_deg | >= 60 deg | 66.0 | 69.2 | 64.8 |
+| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 94.3 | 87.3 | 96.7 |
+| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 67.4 | 77.5 | 63.4 |
+| phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 65.1 | 70.2 | 63.6 |
+| phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 74.2 | 79.6 | 72.0 |
 | wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
 | powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.39 |
 | startup, pd release | startup.start_ns | <= 1000 ns | 38.8 | 53.3 | 48.6 |
@@ -75,21 +75,21 @@ The test loop has not been run at the crossings.
 
 ## CPU time
 
-The whole converter holds about 2010 MOS devices and the test loop 1446. The whole-converter decks run with trapezoidal integration, a 1 ns step limit and KLU, the block benches with gear, reltol 1e-3 and KLU (simulation-cost notes). The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit a5abe81. Runs made outside it kept 4 to 7 other ngspice processes on the 8 cores throughout, so every figure is higher than on an idle machine.
+The whole converter holds about 2010 MOS devices and the test loop 1446. The whole-converter decks run with trapezoidal integration, a 1 ns step limit and KLU, the block benches with gear, reltol 1e-3 and KLU (simulation-cost notes). The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit 2f3cbd8, on an otherwise idle machine except for one other ngspice process in its first 20 minutes.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sine, each of 2 segments (39.5 cycles) | 28.1 to 28.4 CPU-min | 29.9 to 30.1 CPU-min | 27.2 to 27.3 CPU-min |
-| wake (17.5 cycles, reltol 5e-4) | 13.7 CPU-min | 14.8 CPU-min | 13.4 CPU-min |
-| settle (full-scale and threshold cases) | 13.0 CPU-min | 13.6 CPU-min | 12.4 CPU-min |
-| powerdown | | | 1.4 CPU-min |
-| startup | 0.3 CPU-min | 0.3 CPU-min | 0.3 CPU-min |
-| stb | 0.6 CPU-min | 0.7 CPU-min | 0.5 CPU-min |
-| offset, each of 16 samples | about 0.1 CPU-min | | |
-| planted fault, stb at each corner | 0.5 to 0.6 CPU-min | | |
+| sine, each of 2 segments (39.5 cycles) | 21.8 to 21.9 CPU-min | 23.1 to 23.4 CPU-min | 21.2 to 21.4 CPU-min |
+| wake (17.5 cycles, reltol 5e-4) | 10.9 CPU-min | 12.1 CPU-min | 10.3 CPU-min |
+| settle (full-scale and threshold cases) | 10.3 CPU-min | 10.6 CPU-min | 9.9 CPU-min |
+| powerdown | | | 1.0 CPU-min |
+| startup | 0.1 CPU-min | 0.3 CPU-min | 0.1 CPU-min |
+| stb (stage cells) | 1.8 CPU-min | 1.8 CPU-min | 1.8 CPU-min |
+| offset, each of 16 samples | under 0.1 CPU-min | | |
+| planted fault, stb at each corner | 1.6 CPU-min | 1.6 CPU-min | 2.9 CPU-min |
 | deltasigma (outside CI, 130.5 cycles, commit c002782) | 74 CPU-min | 78 CPU-min | 66 CPU-min |
 
-The CI run took 53.2 minutes of wall time and 263 CPU-minutes. signoff/stage1.toml (DRC, LVS and extraction of ota1) took under a minute of it.
+The CI run took 33.3 minutes of wall time and about 210 CPU-minutes. signoff/stage1.toml (DRC, LVS and extraction of ota1) took under a minute of it.
 
 ## Notes
 
