@@ -8,6 +8,8 @@ wake: whole converter from a settled power-down, DC input, to the first settled 
 .option reltol=5e-4 method=trap
 
 .param trelease=200n
+.csparam tstop={trelease+1.55u}
+.param vdiff=0.1
 
 * The converter starts from zero charge (uic) and settles in power-down before the release.
 
@@ -23,10 +25,10 @@ rrefn refnsrc vrefn 50
 vcmsrc cmsrc 0 0.6
 rcm cmsrc vcm 50
 
-* INPUT, +0.1 V DIFFERENTIAL
-vinpsrc inpsrc 0 0.65
+* INPUT, DC
+vinpsrc inpsrc 0 {0.6+vdiff/2}
 rinp inpsrc vinp 50
-vinnsrc innsrc 0 0.55
+vinnsrc innsrc 0 {0.6-vdiff/2}
 rinn innsrc vinn 50
 
 * CLOCK AND CONTROLS
@@ -58,7 +60,7 @@ clb busy 0 10f
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-tran 0.5n 1.75u 0 1n uic
+tran 0.5n $&tstop 0 1n uic
 linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 wrdata dout.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc

@@ -33,10 +33,33 @@ foreach bench [lsort [glob -nocomplain tb/*_tb.sv]] {
 }
 
 # SIGN-OFF
-# Every configuration in signoff/, the short drawn-cell one first.
-foreach config [lsort -decreasing [glob signoff/*.toml]] {
-    if {[string match *.limits.toml $config]} continue
-    run_step "signoff run [file tail $config]" [list signoff run $config]
+# The drawn-cell configuration first, as it takes under a minute. The converter with the
+# drawn ota1 then runs on four cores beside the converter's own configuration, and its
+# report is printed once it has ended.
+set configs [lsort [glob -tails -directory signoff *.toml]]
+set known {adc.limits.toml adc.toml adc_drawn.toml stage1.toml}
+if {$configs ne $known} {
+    puts "FAIL sign-off: the configurations in signoff/ are $configs, and this script runs $known"
+    incr failed
+}
+run_step "signoff run stage1.toml" {signoff run signoff/stage1.toml}
+
+file mkdir build
+set drawn_log build/adc_drawn.log
+set drawn [open "| signoff run -j 4 signoff/adc_drawn.toml >$drawn_log 2>@1" r]
+run_step "signoff run adc.toml" {signoff run signoff/adc.toml}
+
+puts "== signoff run adc_drawn.toml"
+set drawn_failed [catch {close $drawn} message]
+set handle [open $drawn_log]
+puts [read $handle]
+close $handle
+if {$drawn_failed} {
+    puts "FAIL signoff run adc_drawn.toml: $message"
+    incr failed
+} else {
+    puts "PASS signoff run adc_drawn.toml"
+    incr passed
 }
 
 puts "== open items (signoff/pending)"
