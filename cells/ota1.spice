@@ -25,8 +25,8 @@ xmb0 ib ib vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 
 xmb1 vbp ib vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA into the PMOS reference
 xmp0 vbp vbp vdd vdd sg13_lv_pmos w=4.3u l=0.3u m=2 as=1.462p ad=1.462p ps=9.28u pd=9.28u ; PMOS reference, two units of 10 uA
 xmbc vbc vbp vdd vdd sg13_lv_pmos w=2.15u l=0.3u as=0.731p ad=0.731p ps=4.98u pd=4.98u ; 5 uA for the cascode bias
-xmr1 vr1 vbp vdd vdd sg13_lv_pmos w=2.15u l=0.3u as=0.731p ad=0.731p ps=4.98u pd=4.98u ; 5 uA for the load replica
-xmd1 vr1 vr1 vss vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; load replica, refresh level of the first-stage CMFB
+xmr1 vr1 vbp vdd vdd sg13_lv_pmos w=5u l=0.8u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; two tail fingers, a seventh of the tail current
+xmd1 vr1 vr1 vss vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; load replica, refresh level of the first-stage CMFB; narrower than the 1.71 um of equal density, as xm3 sits near triode under its cascode
 xmbcd vbc vbc vss vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long diode puts vbc one Vdsat above the cascode Vgs
 
 * INPUT STAGE
@@ -35,12 +35,12 @@ xm1 o1p inp tail tail sg13_lv_pmos w=7u l=0.2u m=4 as=2.38p ad=2.38p ps=14.68u p
 xm2 o1n inn tail tail sg13_lv_pmos w=7u l=0.2u m=4 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 xm3c o1p vbc s3p vss sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; cascode for first-stage gain
 xm4c o1n vbc s3n vss sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xm3 s3p g1 vss vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; load, low Vdsat under the cascode
-xm4 s3n g1 vss vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm3 s3p g1 vss vss sg13_lv_nmos w=3u l=0.3u m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; load, low Vdsat under the cascode; the fingers as drawn, which xmd1 copies
+xm4 s3n g1 vss vss sg13_lv_nmos w=3u l=0.3u m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * OUTPUT STAGE
-xm5 s5p o1p vss vss sg13_lv_nmos w=8.5u l=0.3u as=2.89p ad=2.89p ps=17.68u pd=17.68u ; gm2 puts the output pole above the crossover
-xm6 s5n o1n vss vss sg13_lv_nmos w=8.5u l=0.3u as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xm5 s5p o1p vss vss sg13_lv_nmos w=4.25u l=0.3u m=2 as=1.445p ad=1.445p ps=9.18u pd=9.18u ; gm2 puts the output pole above the crossover; fingers as drawn, in the ratio of xm3
+xm6 s5n o1n vss vss sg13_lv_nmos w=4.25u l=0.3u m=2 as=1.445p ad=1.445p ps=9.18u pd=9.18u
 xm5c outp vbc s5p vss sg13_lv_nmos w=20u l=0.3u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; cascode for second-stage gain
 xm6c outn vbc s5n vss sg13_lv_nmos w=20u l=0.3u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm7 outp ctrl xs vdd sg13_lv_pmos w=4.3u l=0.3u m=8 as=1.462p ad=1.462p ps=9.28u pd=9.28u ; output current source, common-mode control at its gate
@@ -62,10 +62,10 @@ xuknn kn calb outn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xuknp kn cal outn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * COMMON-MODE FEEDBACK
-xcmp outp ctrl cap_cmim w=4.4u l=4.4u ; sense cap
-xcmn outn ctrl cap_cmim w=4.4u l=4.4u
-xcrp ap bp cap_cmim w=4.4u l=4.4u ; refresh cap
-xcrn an bn cap_cmim w=4.4u l=4.4u
+xcmp ctrl outp cap_cmim w=4.4u l=4.4u ; sense cap
+xcmn ctrl outn cap_cmim w=4.4u l=4.4u
+xcrp bp ap cap_cmim w=4.4u l=4.4u ; refresh cap
+xcrn bn an cap_cmim w=4.4u l=4.4u
 xsapn ap p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, they only move the CMFB charge
 xsapp ap p1b vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsann an p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -82,22 +82,22 @@ xtbpn bp sn ctrl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xtbpp bp snb ctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtbnn bn sn ctrl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtbnp bn snb ctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcs1p o1p g1 cap_cmim w=3.1u l=3.1u ; first-stage sense cap, load gates follow the o1 common mode
-xcs1n o1n g1 cap_cmim w=3.1u l=3.1u
-xcr1p c1p e1p cap_cmim w=3.1u l=3.1u ; refresh cap, discharged in p1
-xcr1n c1n e1n cap_cmim w=3.1u l=3.1u
-xrc1p c1p p1 vr1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; refresh to the replica level, not to vss, or the plate parasitic leaves an offset on g1
-xre1p e1p p1 vr1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtc1pn c1p sn o1p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtc1pp c1p snb o1p vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xte1pn e1p sn g1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; equal widths, so the gate feedthrough into g1 cancels
-xte1pp e1p snb g1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrc1n c1n p1 vr1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xre1n e1n p1 vr1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtc1nn c1n sn o1n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtc1np c1n snb o1n vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xte1nn e1n sn g1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xte1np e1n snb g1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcs1p g1 o1p cap_cmim w=3.1u l=3.1u ; first-stage sense cap, load gates follow the o1 common mode
+xcs1n g1 o1n cap_cmim w=3.1u l=3.1u
+xcr1p e1p c1p cap_cmim w=3.1u l=3.1u ; refresh cap, discharged in p1
+xcr1n e1n c1n cap_cmim w=3.1u l=3.1u
+xrc1p c1p p1 vr1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; refresh to the replica level, not to vss, or the plate parasitic leaves an offset on g1; 1.5 um because at ss_cold these gates clear the switched levels by less than a threshold
+xre1p e1p p1 vr1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtc1pn c1p sn o1p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtc1pp c1p snb o1p vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xte1pn e1p sn g1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; equal widths, so the gate feedthrough into g1 cancels
+xte1pp e1p snb g1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrc1n c1n p1 vr1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xre1n e1n p1 vr1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtc1nn c1n sn o1n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtc1np c1n snb o1n vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xte1nn e1n sn g1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xte1np e1n snb g1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * OUTPUT RESET
 xshn outp sh outn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mid-rail at 1.08 V, so both devices are wide

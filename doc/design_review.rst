@@ -214,3 +214,21 @@ The changed plan of the stage-1 array and the test loop (alternating feedback dr
      - Already so in the cell, whose pull-down is cascoded by an NMOS with its gate on vdd. Now written into the plan.
      - bootstrap cell (cascode)
 
+
+Drawn stage-1 amplifier
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - 1
+     - With the drawn ota1, stage 1's output common mode sat 100 mV above vcm and the stage-2 thresholds moved with it.
+     - serious
+     - Mended in the CMFB layout and the load replica.
+     - adc_drawn.toml (sine at tt, wake at ff_hot)

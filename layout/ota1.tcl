@@ -209,7 +209,8 @@ proc caprow {name kind y nets} {
 
 # cap_cmim centred at x, the nets of its top and bottom plates. The bottom plate leaves
 # on a Metal5 tab, the top plate on a TopMetal1 strap to a Metal5 island with TopVia1.
-proc cap {name size x nets} {
+# A mirrored capacitor has its top-plate stub on the left.
+proc cap {name size x nets {mirrored 0}} {
     global rows current
     set cell [devcell cap_cmim [list w $size l $size]]
     set r [dict get $rows $current]
@@ -219,14 +220,17 @@ proc cap {name size x nets} {
     set ycentre [expr {$edge - $sign * $plate / 2.0}]
     place $cell $name $x $ycentre
 
-    set xbottom [expr {$x - 1.2}]
+    set hand [expr {$mirrored ? -1 : 1}]
+    set xbottom [expr {$x - $hand * 1.2}]
     rect m5 [expr {$xbottom - 0.3}] $edge [expr {$xbottom + 0.3}] [expr {$edge + $sign * 1.0}]
     via 4 $xbottom [expr {$edge + $sign * 0.6}]
     stub m4 $xbottom [expr {$edge + $sign * 0.6}] [lindex $nets 1]
 
-    set xtop [expr {$x + 1.2}]
-    rect m6 [expr {$xtop - 0.84}] $ycentre [expr {$xtop + 0.8}] [expr {$edge + $sign * 3.0}]
-    rect m5 [expr {$xtop - 0.84}] [expr {$edge + $sign * 1.3}] [expr {$xtop + 0.8}] [expr {$edge + $sign * 3.0}]
+    set xtop [expr {$x + $hand * 1.2}]
+    set left [expr {$xtop - ($mirrored ? 0.8 : 0.84)}]
+    set right [expr {$xtop + ($mirrored ? 0.84 : 0.8)}]
+    rect m6 $left $ycentre $right [expr {$edge + $sign * 3.0}]
+    rect m5 $left [expr {$edge + $sign * 1.3}] $right [expr {$edge + $sign * 3.0}]
     rect via5 [expr {$xtop - 0.31}] [expr {$edge + $sign * 1.59}] [expr {$xtop + 0.31}] [expr {$edge + $sign * 2.21}]
     via 4 $xtop [expr {$edge + $sign * 2.7}]
     stub m4 $xtop [expr {$edge + $sign * 2.7}] [lindex $nets 0]
@@ -293,17 +297,20 @@ set landings {}
 set risers {}
 
 # COMMON-MODE FEEDBACK CAPACITORS
-# Each p/n pair sits symmetric about the centre, in the order sense, refresh, sense,
-# refresh from the edge, so every pair shares its centroid.
-caprow c2 above 25.35 {g1 c1p e1p c1n e1n ctrl ap an outp outn bp bn o1p o1n}
-cap xcs1p 3.1 6.6 {o1p g1}
-cap xcr1p 3.1 12.6 {c1p e1p}
-cap xcmp 4.4 18.6 {outp ctrl}
-cap xcrp 4.4 25.8 {ap bp}
-cap xcrn 4.4 34.2 {an bn}
-cap xcmn 4.4 41.4 {outn ctrl}
-cap xcr1n 3.1 47.4 {c1n e1n}
-cap xcs1n 3.1 53.4 {o1n g1}
+# Each p/n pair sits mirrored about the centre, in the order sense, refresh, sense,
+# refresh from the edge, so every pair shares its centroid. The row lies under the logic,
+# with its tracks above it, so no clock riser and no riser under a plate comes near it. The
+# plates that join the floating nodes (g1, e1p, e1n, ctrl, bp, bn) are the top plates, and
+# their tracks are the nearest, so that their stubs are short.
+caprow c2 above -7.1 {g1 e1p e1n bp bn ctrl - c1p c1n ap an outp outn o1p o1n}
+cap xcs1p 3.1 6.6 {g1 o1p}
+cap xcr1p 3.1 12.6 {e1p c1p}
+cap xcmp 4.4 18.6 {ctrl outp}
+cap xcrp 4.4 25.8 {bp ap}
+cap xcrn 4.4 34.2 {bn an} 1
+cap xcmn 4.4 41.4 {ctrl outn} 1
+cap xcr1n 3.1 47.4 {e1n c1n} 1
+cap xcs1n 3.1 53.4 {g1 o1n} 1
 
 # CONTROL LOGIC AND BIAS CLAMPS
 # Both rows share one line and one net order above them, so a track that one row
@@ -336,20 +343,20 @@ mos xishp p 1 0.13 1 46.08 {sh vdd shb}
 mos xqbp p 1 0.13 1 47.84 {vbp vdd pdb}
 
 # ANALOG SWITCHES
-row p5 p 44.05 2.0 {outp outn vcm vbp ctrl o1p o1n g1 vdd} \
-    {kp kn ap an bp bn c1p e1p c1n e1n cal p1b snb pdb shb}
+row p5 p 26.05 2.0 {outp outn vcm o1p o1n vbp ctrl g1 vdd} \
+    {cal p1b snb pdb shb kp kn ap an c1p c1n - bp bn e1p e1n}
 mos xqopp p 1 0.13 1 14.13 {outp vcm pdb}
 mos xukpp p 1 0.13 1 15.89 {kp outp cal}
 mos xsapp p 1 0.13 1 17.65 {ap vcm p1b}
 mos xsbpp p 1 0.13 1 19.41 {bp vbp p1b}
 mos xtapp p 1 0.13 1 21.17 {ap outp snb}
 mos xtbpp p 1 0.13 1 22.93 {bp ctrl snb}
-mos xtc1pp p 0.5 0.13 1 24.69 {c1p o1p snb}
-mos xte1pp p 0.5 0.13 1 26.45 {e1p g1 snb}
+mos xtc1pp p 1.5 0.13 1 24.69 {c1p o1p snb}
+mos xte1pp p 1.5 0.13 1 26.45 {e1p g1 snb}
 mos xshp p 2 0.13 2 28.21 {outp outn shb}
 mos xqctp p 1 0.13 1 30.48 {ctrl vcm pdb}
-mos xte1np p 0.5 0.13 1 32.24 {e1n g1 snb}
-mos xtc1np p 0.5 0.13 1 34.0 {c1n o1n snb}
+mos xte1np p 1.5 0.13 1 32.24 {e1n g1 snb}
+mos xtc1np p 1.5 0.13 1 34.0 {c1n o1n snb}
 mos xtbnp p 1 0.13 1 35.76 {bn ctrl snb}
 mos xtanp p 1 0.13 1 37.52 {an outn snb}
 mos xsbnp p 1 0.13 1 39.28 {bn vbp p1b}
@@ -357,8 +364,8 @@ mos xsanp p 1 0.13 1 41.04 {an vcm p1b}
 mos xuknp p 1 0.13 1 42.8 {kn outn cal}
 mos xqonp p 1 0.13 1 44.56 {outn vcm pdb}
 
-row n3 n 63.3 2.0 {outp outn vcm vbp ctrl vr1 o1p o1n g1 vss} \
-    {kp kn ap an bp bn c1p e1p c1n e1n calb p1 sn pd sh}
+row n3 n 45.9 2.0 {outp outn vcm o1p o1n vr1 vbp ctrl g1 vss} \
+    {calb p1 sn pd sh kp kn ap an c1p c1n - bp bn e1p e1n}
 mos xqopn n 0.5 0.13 1 7.345 {outp vcm pd}
 mos xukpn n 0.5 0.13 1 9.105 {kp outp calb}
 mos xsapn n 0.5 0.13 1 10.865 {ap vcm p1}
@@ -366,18 +373,18 @@ mos xsbpn n 0.5 0.13 1 12.625 {bp vbp p1}
 mos xtapn n 0.5 0.13 1 14.385 {ap outp sn}
 mos xtbpn n 0.5 0.13 1 16.145 {bp ctrl sn}
 mos xqo1p n 0.5 0.13 1 17.905 {o1p vss pd}
-mos xrc1p n 0.5 0.13 1 19.665 {c1p vr1 p1}
-mos xre1p n 0.5 0.13 1 21.425 {e1p vr1 p1}
-mos xtc1pn n 0.5 0.13 1 23.185 {c1p o1p sn}
-mos xte1pn n 0.5 0.13 1 24.945 {e1p g1 sn}
+mos xrc1p n 1.5 0.13 1 19.665 {c1p vr1 p1}
+mos xre1p n 1.5 0.13 1 21.425 {e1p vr1 p1}
+mos xtc1pn n 1.5 0.13 1 23.185 {c1p o1p sn}
+mos xte1pn n 1.5 0.13 1 24.945 {e1p g1 sn}
 mos xqg1 n 0.5 0.13 1 26.705 {g1 vss pd}
 mos xshn n 2 0.13 1 28.465 {outp outn sh}
 mos xqctn n 0.5 0.13 1 30.225 {ctrl vcm pd}
 mos xqr1 n 0.5 0.13 1 31.985 {vr1 vss pd}
-mos xte1nn n 0.5 0.13 1 33.745 {e1n g1 sn}
-mos xtc1nn n 0.5 0.13 1 35.505 {c1n o1n sn}
-mos xre1n n 0.5 0.13 1 37.265 {e1n vr1 p1}
-mos xrc1n n 0.5 0.13 1 39.025 {c1n vr1 p1}
+mos xte1nn n 1.5 0.13 1 33.745 {e1n g1 sn}
+mos xtc1nn n 1.5 0.13 1 35.505 {c1n o1n sn}
+mos xre1n n 1.5 0.13 1 37.265 {e1n vr1 p1}
+mos xrc1n n 1.5 0.13 1 39.025 {c1n vr1 p1}
 mos xqo1n n 0.5 0.13 1 40.785 {o1n vss pd}
 mos xtbnn n 0.5 0.13 1 42.545 {bn ctrl sn}
 mos xtann n 0.5 0.13 1 44.305 {an outn sn}
@@ -387,19 +394,19 @@ mos xuknn n 0.5 0.13 1 49.585 {kn outn calb}
 mos xqonn n 0.5 0.13 1 51.345 {outn vcm pd}
 
 # SECOND STAGE, CASCODES, LOADS AND BIAS
-row n1 n 81.95 7.0 {s5p s3p kp zp s3n s5n kn zn vss} \
+row n1 n 65.75 7.0 {s5p s3p kp zp s3n s5n kn zn vss} \
     {vbc o1p o1n outp outn g1 cal ib vbp vr1}
 mos xm5c n 5 0.3 4 6.045 {s5p outp vbc}
 mos xm5 n 4.25 0.3 2 10.015 {vss s5p o1p}
 mos xm3 n 3 0.3 2 12.625 {vss s3p g1}
 mos xm3c n 4 0.3 3 15.235 {s3p o1p vbc}
 mos xmkp n 4 0.13 1 18.525 {zp kp cal}
-res xrzp 1 5 22.205 84.95 {o1p zp}
+res xrzp 1 5 22.205 68.75 {o1p zp}
 mos xmb0 n 2 1 1 24.125 {ib vss ib}
 mos xmb1 n 2 1 2 26.755 {vss vbp ib}
-mos xmd1 n 0.6 0.3 1 30.765 {vr1 vss vr1}
+mos xmd1 n 1.2 0.3 1 30.765 {vr1 vss vr1}
 mos xmbcd n 0.6 2 1 32.695 {vbc vss vbc}
-res xrzn 1 5 38.245 84.95 {o1n zn}
+res xrzn 1 5 38.245 68.75 {o1n zn}
 mos xmkn n 4 0.13 1 40.165 {zn kn cal}
 mos xm4c n 4 0.3 3 41.925 {s3n o1n vbc}
 mos xm4 n 3 0.3 2 45.215 {vss s3n g1}
@@ -408,7 +415,7 @@ mos xm6c n 5 0.3 4 50.435 {s5n outn vbc}
 
 # INPUT PAIR
 # In its own well on the tail, cells in the order xm1 xm2 xm2 xm1.
-row r3 p 97.8 3.5 {tail} \
+row r3 p 82.2 3.5 {tail} \
     {inp inn o1p o1n}
 mos xm1a p 3.5 0.2 4 23.085 {tail o1p inp}
 mos xm2a p 3.5 0.2 4 26.655 {tail o1n inn}
@@ -416,70 +423,73 @@ mos xm2b p 3.5 0.2 4 30.225 {tail o1n inn}
 mos xm1b p 3.5 0.2 4 33.795 {tail o1p inp}
 
 # TAIL AND BIAS PMOS
-row r2 p 106.55 5.0 {vdd} \
+row r2 p 90.95 5.0 {vdd} \
     {vbp vbc vr1 tail}
 mos xmp0 p 4.3 0.3 2 18.105 {vdd vbp vbp}
 mos xmbc p 2.15 0.3 1 20.715 {vbc vdd vbp}
-mos xmr1 p 2.15 0.3 1 22.645 {vr1 vdd vbp}
 mos xmt p 5 0.8 14 24.575 {vdd tail vbp}
+mos xmr1 p 5 0.8 2 42.345 {vr1 vdd vbp}
 
 # OUTPUT CURRENT SOURCES
-row r1 p 117.4 5.0 {xs vdd} \
+row r1 p 102.4 5.0 {xs vdd} \
     {ctrl pd outp outn}
 mos xm7 p 4.3 0.3 8 21.89 {xs outp ctrl}
 mos xmds p 5 0.13 4 28.58 {vdd xs pd}
 mos xm8 p 4.3 0.3 8 31.87 {xs outn ctrl}
 
 # COMPENSATION CAPACITORS
-caprow c1 below 132.75 {outp kp zp zn kn outn}
+caprow c1 below 118.95 {outp kp zp zn kn outn}
 cap xckp 14.1 7.8 {kp outp}
 cap xccp 10 23.4 {zp outp}
 cap xccn 10 36.6 {zn outn}
 cap xckn 14.1 52.2 {kn outn}
 
 # RISERS
-# Each p-side net mirrors its n-side twin about x = 30 um and a quiet net sits between
-# two signal risers, while ctrl runs on the centre line. With o1p beside o1n and outn
-# beside ctrl, the extracted phase margin at tt was 4 degrees lower.
+# Each p-side net mirrors its n-side twin about x = 30 um, and a quiet net sits between two
+# signal risers. ctrl runs on the centre line with the slots beside it left empty. The nets
+# of the floating common-mode nodes (ctrl, g1, bp, bn, e1p, e1n) neighbour only each other
+# and supply or bias nets, and the clocks keep to the outer slots: a neighbour whose level
+# differs between the refresh and the sensing phase, such as a clock or a refresh plate,
+# leaves its coupled charge on such a node as an offset of the common mode.
 riser ctrl 30.0
-riser inp 29.4
-riser inn 30.6
-riser vss 28.8
-riser vdd 31.2
-riser o1p 27.6
-riser o1n 32.4
-riser tail 26.4
-riser vbp 33.6
-riser outp 25.2
-riser outn 34.8
-riser vbc 24.0
-riser vr1 36.0
-riser kp 22.8
-riser kn 37.2
-riser ib 21.6
-riser vcm 38.4
-riser zp 20.4
-riser zn 39.6
-riser pd 19.2
-riser pdb 40.8
-riser g1 18.0
-riser cal 42.0
-riser ap 16.8
-riser an 43.2
-riser calb 15.6
-riser p1 44.4
-riser bp 14.4
-riser bn 45.6
-riser p1b 13.2
-riser p2 46.8
-riser c1p 12.0
-riser c1n 48.0
-riser sn 10.8
-riser snb 49.2
-riser e1p 9.6
-riser e1n 50.4
+riser bp 28.8
+riser bn 31.2
+riser vss 27.6
+riser vdd 32.4
+riser e1p 26.4
+riser e1n 33.6
+riser g1 25.2
+riser vr1 34.8
+riser vbc 52.8
+riser inp 24.0
+riser inn 36.0
+riser vbp 22.8
+riser ib 37.2
+riser o1p 21.6
+riser o1n 38.4
+riser tail 20.4
+riser vcm 39.6
+riser outp 19.2
+riser outn 40.8
+riser zp 18.0
+riser zn 42.0
+riser kp 16.8
+riser kn 43.2
+riser ap 15.6
+riser an 44.4
+riser c1p 14.4
+riser c1n 45.6
+riser cal 13.2
+riser p1 46.8
+riser p1b 12.0
+riser pdb 48.0
+riser pd 10.8
+riser shb 49.2
+riser calb 9.6
+riser snb 50.4
 riser sh 8.4
-riser shb 51.6
+riser p2 51.6
+riser sn 7.2
 
 # FINISH
 foreach name {n2 p4 p5 n3 n1 r3 r2 r1} {
@@ -492,7 +502,7 @@ finishwiring
 foreach net {vdd vss inp inn outp outn vcm} {
     pin $net [incr index]
 }
-rect m4 2.85 100.0 3.15 100.6
+rect m4 2.85 84.4 3.15 85.0
 label vcmi c m4
 port make [incr index]
 foreach net {ib p1 p2 cal pd} {

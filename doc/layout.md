@@ -12,45 +12,48 @@ Devices sit in rows. Every source, drain and gate stripe runs a straight Metal2 
 |---|---|
 | compensation capacitors | Miller (xccp, xccn) and calibration (xckp, xckn) capacitors, p-side left |
 | output current sources | xm7, xmds, xm8 |
-| tail and bias PMOS | xmp0, xmbc, xmr1, xmt |
+| tail and bias PMOS | xmp0, xmbc, xmt, and xmr1 as two fingers of the tail |
 | input pair | xm1 and xm2 as four cells of four fingers in the order xm1 xm2 xm2 xm1, in their own n-well on the tail |
 | second stage | cascodes, loads, second stage, nulling resistors, calibration switches and the bias NMOS, mirrored about the centre |
 | analog switches | CMFB switches, clamps on signal nodes, output reset, one NMOS and one PMOS row |
-| CMFB capacitors | each p/n pair symmetric about the centre, so that every pair shares its centroid |
 | control logic | inverters and gates of the phases, bias clamps, NMOS and PMOS side by side |
+| CMFB capacitors | each p/n pair mirrored about the centre, so that every pair shares its centroid; tracks above the capacitors |
 
 Each row has its own taps under its lowest track, which carries vss for NMOS rows, vdd for PMOS rows and the tail for the input pair. The risers of p-side nets mirror those of their n-side twins about the centre line, with a supply or bias riser between two signal risers. The common-mode control ctrl runs on the centre line.
 
-We fold wide devices into fingers of the same total width (for example xm5c, 20 um, as four fingers of 5 um). LVS merges the fingers, so cells/ota1.spice is unchanged. The LVS schematic is that file without its two wire estimates, which the drawn wires replace.
+Both common-mode loops keep their level as charge on floating nodes: g1 with the refresh plates e1p and e1n, and ctrl with the refresh plates bp and bn. Charge coupled onto such a node from a neighbour whose level differs between the refresh and the sensing phase stays there as an offset of the output common mode, so these nets follow three rules:
+
+- their risers neighbour only each other and supply or bias risers, and bp and bn keep a whole slot from ctrl;
+- the clocks take the outer slots;
+- the CMFB capacitors lie under the logic rows, where no clock riser runs, with their tracks between the capacitors and the logic, and each floating node takes the top plate, whose short stub meets its track first.
+
+We fold wide devices into fingers of the same total width (for example xm5c, 20 um, as four fingers of 5 um). LVS merges the fingers. The loads xm3 and xm4 and the second-stage devices xm5 and xm6 are written in cells/ota1.spice with their drawn fingers (m=2), because the load replica xmd1 must follow their narrow-width behaviour, which the kit's model gives per finger. The LVS schematic is that file without its two wire estimates, which the drawn wires replace.
 
 ## Results
 
-Made with the layout of commit bbe631e, on this machine, one thread each.
+Made with the layout of this commit, on this machine, one thread each.
 
 | Item | Value | Time |
 |---|---|---|
-| devices | 88 MOS (162 fingers), 12 MIM, 2 rppd | |
-| size | 59.7 x 142.8 um, 8522 um2 | |
-| make layout | | 3 s |
-| DRC, kit KLayout decks (`signoff run signoff/stage1.toml --only drc`) | 0 errors | 16 to 24 s |
-| LVS, Magic and netgen (`--only lvs`) | match, 115 devices and 47 nets after merging | 2 to 5 s |
-| extraction (`signoff extract`) | 621 capacitors | 4 s |
+| devices | 88 MOS (150 fingers), 12 MIM, 2 rppd | |
+| size | 59.7 x 147.0 um, 8773 um2 | |
+| make layout | | 2 s |
+| DRC, kit KLayout decks (`signoff run signoff/stage1.toml --only drc`) | 0 errors | 6 to 14 s |
+| LVS, Magic and netgen (`--only lvs`) | match, 102 devices and 13 ports after merging | 1 to 2 s |
+| extraction (`signoff extract`) | 643 capacitors, 650 fF of wiring | 1 to 2 s |
 
-The loop-gain bench was run by `signoff sim ... stb` at each corner, once with the schematic of ota1 and once with its extracted layout (a local copy of the converter's configuration with ota1's layout key). Both columns come from the same commit. The rest of the bench is schematic.
+The wiring adds 36 to 37 fF to o1p and o1n, 49 to 53 fF to outp and outn, 43 fF to ctrl, 39 fF to g1, and 16 to 19 fF to each refresh plate that joins a floating node (e1p, e1n, bp, bn).
+
+The loop-gain and settling benches were run by `signoff sim` at each corner, once on the converter's configuration (schematic of ota1) and once on a local copy of it with ota1's layout key (extracted ota1, the rest schematic), both on the circuits of this commit.
 
 | Figure | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| stb.pm1_deg | >= 60 deg | 67.8 | 63.2 | 71.1 | 67.2 | 66.0 | 61.1 |
-| stb.pm1_cm_deg | >= 45 deg | 80.7 | 74.4 | 75.5 | 54.1 | 86.3 | 82.5 |
-| stb.pm1_cal_deg | >= 60 deg | 71.4 | 67.0 | 73.8 | 56.6 | 66.6 | 61.8 |
+| stb.pm1_deg | >= 60 deg | 65.2 | 62.9 | 68.1 | 66.4 | 64.0 | 61.5 |
+| stb.pm1_cm_deg | >= 45 deg | 95.2 | 90.5 | 89.2 | 77.9 | 97.2 | 91.8 |
+| stb.pm1_cal_deg | >= 60 deg | 66.5 | 63.6 | 68.1 | 61.6 | 62.4 | 59.5 |
+| settle.settle_ns | <= 40 ns | 15.0 | 15.5 | 19.1 | 24.1 | 11.0 | 14.3 |
 
-The extracted layout misses the calibration-mode margin at ss_cold and leaves about 1 degree at ff_hot. The wiring adds 36 to 38 fF to o1p and o1n, 52 to 57 fF to outp and outn, and 47 fF to ctrl. In scratch runs at ss_cold, not kept in the project:
-
-- grounded capacitors of the extracted sizes on every signal node of the schematic cost 8.7 degrees of the calibration-mode margin, about half of the loss;
-- the extracted netlist with every coupling capacitor moved to ground kept 55.1 degrees in calibration mode, so that loss does not come from coupling;
-- the same netlist gave 93.3 degrees of common-mode margin, so the common-mode loss comes from the coupling of ctrl and the outputs.
-
-Neither cause is mended yet (Design failures, section Layout).
+The extracted ota1 misses the calibration-mode margin at ff_hot. pm1_cal is read in the integration phase of the test loop only. It is not used by the converter's own configuration yet, and the converter with the drawn ota1 is judged by signoff/adc_drawn.toml.
 
 ## Kit notes
 
