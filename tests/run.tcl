@@ -46,7 +46,7 @@ run_step "signoff run stage1.toml" {signoff run signoff/stage1.toml}
 
 file mkdir build
 set drawn_log build/adc_drawn.log
-set drawn [open "| signoff run -j 4 signoff/adc_drawn.toml >$drawn_log 2>@1" r]
+set drawn [open [list | signoff run -j 4 signoff/adc_drawn.toml >$drawn_log 2>@1] w]
 run_step "signoff run adc.toml" {signoff run signoff/adc.toml}
 
 puts "== signoff run adc_drawn.toml"
