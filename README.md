@@ -20,31 +20,38 @@ The design is described in doc/architecture.md, the review of its plan in doc/de
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 2f3cbd8 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
+Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 7e279e7 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr_typical | sine.sndr_db | >= 42 dB, tt | 48.73 |  |  |
-| sndr | sine.sndr_db | >= 38 dB | 48.73 | 46.00 | 48.09 |
-| power | sine.power_mw | <= 2.5 mW, tt | 1.00 |  |  |
-| settling | settle.settle_ns | <= 40 ns | 12.8 | 17.2 | 12.9 |
-| phase_margin | stb.pm1_deg | >= 60 deg | 66.0 | 69.2 | 64.8 |
-| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 94.3 | 87.3 | 96.7 |
-| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 67.4 | 77.5 | 63.4 |
+| sndr_typical | sine.sndr_db | >= 42 dB, tt | 47.93 |  |  |
+| sndr | sine.sndr_db | >= 38 dB | 47.93 | 40.67 | 47.80 |
+| power | sine.power_mw | <= 2.5 mW, tt | 1.06 |  |  |
+| settling | settle.settle_ns | <= 40 ns | 15.0 | 19.1 | 11.0 |
+| phase_margin | stb.pm1_deg | >= 60 deg | 65.2 | 68.1 | 64.0 |
+| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 95.2 | 89.2 | 97.2 |
+| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 66.5 | 68.1 | 62.4 |
 | phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 65.1 | 70.2 | 63.6 |
 | phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 74.2 | 79.6 | 72.0 |
 | wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
-| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.39 |
-| startup, pd release | startup.start_ns | <= 1000 ns | 38.8 | 53.3 | 48.6 |
-| startup, 200 ns supply ramp | startup.start_ns, from the start of the ramp | <= 1000 ns | 182.3 | 196.3 | 204.5 |
+| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.40 |
+| startup, pd release | startup.start_ns | <= 1000 ns | 38.4 | 53.4 | 48.8 |
+| startup, 200 ns supply ramp | startup.start_ns, from the start of the ramp | <= 1000 ns | 181.9 | 196.2 | 204.5 |
 | threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.0 to +12.4 (mean -1.3) | | |
-| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 3.2, -3.4 to +5.7 | | |
+| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 3.2, -3.5 to +5.7 | | |
 | deltasigma_swing | deltasigma.swing_v, over the 128 loop cycles | <= 0.5 V | 0.219 | 0.262 | 0.195 |
 | deltasigma_decode | deltasigma.decode_error_pct | +-0.5 % | +0.293 | 0.000 | +0.293 |
 | feedback_boost_droop (project's own) | deltasigma.boost_droop_mv, cycles 5 to 128 | +-5 mV | +0.57 | -1.93 | +1.35 |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
-The test-loop figures come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, with the same circuits and loop bench. The phase margins come from the loop-gain bench on the stage cells, which reads them 1 to 3 degrees below the replica bench of earlier runs, and pm1_cm 13 to 16 degrees above it. They meet their rows at every corner, but the loop costs 66 to 78 CPU-minutes a corner, so CI does not run it and its rows stay open. ota1 is drawn and passes DRC and LVS (signoff/stage1.toml, run in CI), but its extraction misses the calibration-mode phase margin at ss_cold, so the converter benches still use its schematic. The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
+The test-loop figures come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, with the same loop bench. The common-mode feedback of ota1 has changed since (Design failures, section Layout), and the loop has not been run again. The phase margins come from the loop-gain bench on the stage cells, which reads them 1 to 3 degrees below the replica bench of earlier runs, and pm1_cm 13 to 16 degrees above it. They meet their rows at every corner, but the loop costs 66 to 78 CPU-minutes a corner, so CI does not run it and its rows stay open. ota1 is drawn and passes DRC and LVS (signoff/stage1.toml, run in CI). Its extraction misses the calibration-mode phase margin at ff_hot (Stage-1 layout notes), so the converter's own configuration still uses its schematic, and a second configuration, signoff/adc_drawn.toml, runs the converter with the extracted ota1 for the sine at tt and for a wake at ff_hot next to a stage-2 threshold (table below). The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
+
+The converter with the extracted ota1 and every other cell schematic (signoff/adc_drawn.toml, same CI run):
+
+| Row | Figure | Limit | Corner | Value |
+|---|---|---|---|---|
+| sndr_typical | sine.sndr_db | >= 42 dB | tt | 48.38 |
+| wake_near_threshold | wake.wake_us, -0.1985 V and -0.198 V differential DC | <= 1 us | ff_hot | 0.35 and 0.35 |
 
 ## Tools
 
@@ -55,7 +62,7 @@ The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interf
 | Command | What it does |
 |---|---|
 | `make sim` | builds the digital block, runs the coherent 64-sample sine on the whole converter at the typical corner, prints its SNDR and plots its spectrum to doc/sine_fft_tt.png |
-| `make test` | what CI runs: the Tcl and SystemVerilog tests, the layout, then `signoff run` on each configuration of signoff/ (stage1.toml, then adc.toml), then the open items, ending with a line `N passed, N failed` |
+| `make test` | what CI runs: the Tcl and SystemVerilog tests, the layout, then `signoff run` on each configuration of signoff/ (stage1.toml, then adc.toml with adc_drawn.toml beside it on four cores), then the open items, ending with a line `N passed, N failed` |
 | `make layout` | draws ota1 in Magic from layout/ota1.tcl into build/layout/ota1.gds, with the LVS schematic beside it; `signoff run signoff/stage1.toml` then checks it (DRC, LVS, extraction) |
 | `make doc/ota1_layout.png` | renders the layout picture of the documents |
 | `make deltasigma` | the 128-cycle test loop at tt, ss_cold and ff_hot, outside CI (about an hour of CPU a corner) |

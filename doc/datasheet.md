@@ -21,39 +21,46 @@ The converter is an 8-bit, 10 MS/s pipeline ADC with three 2.5-bit stages and a 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 2f3cbd8 (the circuits and benches of this commit). Nothing is extracted in these rows. The test-loop rows come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, which has the same circuits and loop bench, because the loop runs outside CI. They are met at every corner but not signed off, since CI does not run them.
+All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 7e279e7 (the circuits and benches of this commit). Nothing is extracted in these rows. The test-loop rows come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, because the loop runs outside CI. They are met at every corner but not signed off, since CI does not run them. The common-mode feedback of ota1 has changed since, and the loop has not been run again.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr_typical | sine.sndr_db | >= 42 dB, tt | 48.73 |  |  |
-| sndr | sine.sndr_db | >= 38 dB | 48.73 | 46.00 | 48.09 |
-| power | sine.power_mw | <= 2.5 mW, tt | 1.00 |  |  |
-| settling | settle.settle_ns | <= 40 ns | 12.8 | 17.2 | 12.9 |
-| phase_margin | stb.pm1_deg | >= 60 deg | 66.0 | 69.2 | 64.8 |
-| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 94.3 | 87.3 | 96.7 |
-| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 67.4 | 77.5 | 63.4 |
+| sndr_typical | sine.sndr_db | >= 42 dB, tt | 47.93 |  |  |
+| sndr | sine.sndr_db | >= 38 dB | 47.93 | 40.67 | 47.80 |
+| power | sine.power_mw | <= 2.5 mW, tt | 1.06 |  |  |
+| settling | settle.settle_ns | <= 40 ns | 15.0 | 19.1 | 11.0 |
+| phase_margin | stb.pm1_deg | >= 60 deg | 65.2 | 68.1 | 64.0 |
+| phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 95.2 | 89.2 | 97.2 |
+| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 66.5 | 68.1 | 62.4 |
 | phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 65.1 | 70.2 | 63.6 |
 | phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 74.2 | 79.6 | 72.0 |
 | wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
-| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.39 |
-| startup, pd release | startup.start_ns | <= 1000 ns | 38.8 | 53.3 | 48.6 |
-| startup, 200 ns supply ramp | startup.start_ns, from the start of the ramp | <= 1000 ns | 182.3 | 196.3 | 204.5 |
+| powerdown_current | powerdown.idd_ua | <= 5 uA, ff_hot |  |  | 1.40 |
+| startup, pd release | startup.start_ns | <= 1000 ns | 38.4 | 53.4 | 48.8 |
+| startup, 200 ns supply ramp | startup.start_ns, from the start of the ramp | <= 1000 ns | 181.9 | 196.2 | 204.5 |
 | threshold_mismatch | offset.error_mv | +-31.25 mV, mean and 3 sigma of 16 samples | -15.0 to +12.4 (mean -1.3) | | |
-| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 3.2, -3.4 to +5.7 | | |
+| (no row) | offset.ota_offset_mv, ota1 in the same draws | | sigma 3.2, -3.5 to +5.7 | | |
 | deltasigma_swing | deltasigma.swing_v, over the 128 loop cycles | <= 0.5 V | 0.219 | 0.262 | 0.195 |
 | deltasigma_decode | deltasigma.decode_error_pct | +-0.5 % | +0.293 | 0.000 | +0.293 |
 | feedback_boost_droop (project's own) | deltasigma.boost_droop_mv, cycles 5 to 128 | +-5 mV | +0.57 | -1.93 | +1.35 |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
-The sine at ss_cold rose from 37.73 dB to 46.00 dB with the 29-device comparator and the new solver settings together. The two were not run apart, so the share of each is not known. The wake at ss_cold moved from 0.65 to 0.85 us in the same step. The settling figure is the worse of a full-scale step and a decision that changes at the +Vref/8 threshold, and the full-scale step sets it at every corner.
+At ss_cold the sine keeps 2.7 dB to its row. Its two largest errors, 3.3 LSB, are the first kept sample of each segment, both at an extreme of the record and converted 550 ns after the start from zero charge, while the common-mode loops of stages 1 and 2 are still settling at ss_cold (listed as open). The settling figure is the worse of a full-scale step and a decision that changes at the +Vref/8 threshold, and the full-scale step sets it at every corner.
 
 The decode error of the test loop is one step of the final state as stage 2 reads it (0.293 % of full scale), or none. After four cycles the loop settles into the DAC pattern 0, +1 for the quarter-scale input, and its mean level is exactly 0.5 at every corner. The error of 12 to 35 mV in the first runs came mostly from the order of the DAC and top-plate switches, with the precharge and the reference drop adding to it (Design failures, section Whole converter).
 
-The spectrum of the sine at the typical corner, from the CI run of commit 9d72786 with the same conversion circuits:
+The spectrum of the sine at the typical corner, from the same CI run:
 
 ![Spectrum of the 64-sample sine at tt](sine_fft_tt.png)
 
-The stage-1 amplifier is drawn (Stage-1 layout). With its extraction in the loop-gain bench, pm1_cal reads 56.6 degrees at ss_cold, under the 60 degree row, so the drawn cell is not yet used by the converter benches.
+The stage-1 amplifier is drawn (Stage-1 layout). The converter with its extraction, every other cell schematic, is judged by signoff/adc_drawn.toml on two rows, in the same CI run:
+
+| Row | Figure | Limit | Corner | Value |
+|---|---|---|---|---|
+| sndr_typical | sine.sndr_db | >= 42 dB | tt | 48.38 |
+| wake_near_threshold | wake.wake_us, -0.1985 V and -0.198 V differential DC | <= 1 us | ff_hot | 0.35 and 0.35 |
+
+The second row puts the stage-1 residue about 19 mV above the +3Vref/8 threshold of stage 2 while the output common mode of stage 1 settles after the release. The extracted amplifier reads pm1_cal 59.5 degrees at ff_hot in the integration phase of the test loop, under the 60 degree row, so the converter's own configuration keeps the schematic of ota1.
 
 ## Crossings
 
@@ -71,29 +78,31 @@ The shortest bench of each block was also run once outside CI, on the circuits a
 | threshold_mismatch | offset.error_mv, worst of mean +- 3 sigma | -17.8 | -15.2 | -16.4 |
 | (no row) | offset.ota_offset_mv, sigma | 3.22 | 3.15 | 3.21 |
 
-The test loop has not been run at the crossings.
+The test loop has not been run at the crossings. The common-mode feedback of ota1 has changed since commit c002782, and the crossings have not been run again.
 
 ## CPU time
 
-The whole converter holds about 2010 MOS devices and the test loop 1446. The whole-converter decks run with trapezoidal integration, a 1 ns step limit and KLU, the block benches with gear, reltol 1e-3 and KLU (simulation-cost notes). The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit 2f3cbd8, on an otherwise idle machine except for one other ngspice process in its first 20 minutes.
+The whole converter holds about 2010 MOS devices and the test loop 1446. The whole-converter decks run with trapezoidal integration, a 1 ns step limit and KLU, the block benches with gear, reltol 1e-3 and KLU (simulation-cost notes). The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit 7e279e7, on an otherwise idle 8-core machine.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sine, each of 2 segments (39.5 cycles) | 21.8 to 21.9 CPU-min | 23.1 to 23.4 CPU-min | 21.2 to 21.4 CPU-min |
-| wake (17.5 cycles, reltol 5e-4) | 10.9 CPU-min | 12.1 CPU-min | 10.3 CPU-min |
-| settle (full-scale and threshold cases) | 10.3 CPU-min | 10.6 CPU-min | 9.9 CPU-min |
-| powerdown | | | 1.0 CPU-min |
-| startup | 0.1 CPU-min | 0.3 CPU-min | 0.1 CPU-min |
-| stb (stage cells) | 1.8 CPU-min | 1.8 CPU-min | 1.8 CPU-min |
+| sine, each of 2 segments (39.5 cycles) | 12.8 to 13.0 CPU-min | 13.4 to 13.9 CPU-min | 12.4 to 12.7 CPU-min |
+| wake (17.5 cycles, reltol 5e-4) | 6.5 CPU-min | 6.9 CPU-min | 5.7 CPU-min |
+| settle (full-scale and threshold cases) | 6.1 CPU-min | 6.4 CPU-min | 5.9 CPU-min |
+| powerdown | | | 0.6 CPU-min |
+| startup | 0.1 CPU-min | under 0.1 CPU-min | 0.1 CPU-min |
+| stb (stage cells) | 1.2 CPU-min | 1.4 CPU-min | 1.3 CPU-min |
 | offset, each of 16 samples | under 0.1 CPU-min | | |
-| planted fault, stb at each corner | 1.6 CPU-min | 1.6 CPU-min | 2.9 CPU-min |
+| planted fault, stb at each corner | 0.8 CPU-min | 0.8 CPU-min | 0.8 CPU-min |
+| adc_drawn: sine, each of 2 segments | 13.6 to 13.8 CPU-min | | |
+| adc_drawn: wake, each of 2 inputs | | | 6.5 to 6.6 CPU-min |
 | deltasigma (outside CI, 130.5 cycles, commit c002782) | 74 CPU-min | 78 CPU-min | 66 CPU-min |
 
-The CI run took 33.3 minutes of wall time and about 210 CPU-minutes. signoff/stage1.toml (DRC, LVS and extraction of ota1) took under a minute of it.
+The CI run took 23.6 minutes of wall time and 167 CPU-minutes (user time of the whole run), with signoff/adc_drawn.toml on four cores beside signoff/adc.toml. signoff/stage1.toml (DRC, LVS and extraction of ota1) took under a minute of it. On two cores the same run would need at least 84 minutes.
 
 ## Notes
 
-- Every figure of the converter comes from the schematic with estimated wire loads. Only ota1 is drawn, and its extracted phase margins are in the Stage-1 layout notes.
+- Every figure of the converter's own configuration comes from the schematic with estimated wire loads. Only ota1 is drawn. The two rows of signoff/adc_drawn.toml use its extraction, and its extracted phase margins and settling are in the Stage-1 layout notes.
 - ngspice simulates no noise in a transient, so the sine and the settling runs are noiseless. The sampled kT/C noise is 0.2 mV rms differential at 200 fF a side, against 1.1 mV of quantization noise.
 - The whole-converter benches start from zero charge, because the operating point of the whole converter does not converge, and drop their first samples. The test loop starts instead from a set initial state of the bias and of both amplifiers' bias and common-mode nodes, with levels written as lines in vdd, and its request rises with the reset release, so cal rises on the third clock fall. The 64-sample record is converted in two segments of 32 samples at once, each after five warm-up samples, and the codes are put together in record order. The digital block answers each clock edge after 200 ps.
 - The whole-converter benches use trapezoidal integration with a 1 ns step limit, and their clock source has a vertex every 0.25 ns from 1 to 3.5 ns after each edge, which keeps ngspice clear of the 'timestep too small' stops described in the simulation-cost notes. A run that stops fails.

@@ -31,7 +31,7 @@ We fold wide devices into fingers of the same total width (for example xm5c, 20 
 
 ## Results
 
-Made with the layout of this commit, on this machine, one thread each.
+Made with the layout of commit 7e279e7, on this machine, one thread each.
 
 | Item | Value | Time |
 |---|---|---|
@@ -44,7 +44,7 @@ Made with the layout of this commit, on this machine, one thread each.
 
 The wiring adds 36 to 37 fF to o1p and o1n, 49 to 53 fF to outp and outn, 43 fF to ctrl, 39 fF to g1, and 16 to 19 fF to each refresh plate that joins a floating node (e1p, e1n, bp, bn).
 
-The loop-gain and settling benches were run by `signoff sim` at each corner, once on the converter's configuration (schematic of ota1) and once on a local copy of it with ota1's layout key (extracted ota1, the rest schematic), both on the circuits of this commit.
+The loop-gain and settling benches were run by `signoff sim` at each corner, once on the converter's configuration (schematic of ota1) and once on a local copy of it with ota1's layout key (extracted ota1, the rest schematic), both on the circuits of commit 7e279e7.
 
 | Figure | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
