@@ -52,9 +52,15 @@ test: rtl layout
 	tclsh tests/run.tcl
 
 # SINE AT TYPICAL
+# signoff sim also judges the model row on the sine, which stays unmeasured until the model
+# exists (signoff/pending), so its status says nothing of the sine. A sine that fails leaves
+# no spectrum, and the plot then fails.
+SPECTRUM := build/signoff/adc.sim.sine/spec/sine/tt/spectrum.txt
+
 sim: rtl
-	$(SIGNOFF) sim $(CONFIG) sine --corner tt
-	tclsh scripts/fft_plot.tcl build/signoff/adc.sim.sine/spec/sine/tt/spectrum.txt doc/sine_fft_tt.png
+	rm -f $(SPECTRUM)
+	-$(SIGNOFF) sim $(CONFIG) sine --corner tt
+	tclsh scripts/fft_plot.tcl $(SPECTRUM) doc/sine_fft_tt.png
 
 # LONG RUNS OUTSIDE CI
 # The 128-cycle test loop takes about an hour of CPU a corner.
