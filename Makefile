@@ -6,7 +6,7 @@ RTL      := rtl/adc_digital.sv
 VVP      := build/rtl/adc_digital.vvp
 CORNERS  := tt ss_cold ff_hot
 
-.PHONY: all rtl layout test sim deltasigma crossings clean
+.PHONY: all rtl layout test sim deltasigma deltasigma_adc crossings clean
 
 all: rtl layout
 
@@ -67,6 +67,13 @@ sim: rtl
 deltasigma: rtl
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim long/deltasigma.toml deltasigma --corner $$corner --out build/long/deltasigma.$$corner & \
+	done; wait
+
+# The whole converter in the test loop, with the extracted ota1: its row is at ff_hot, and
+# the other corners are printed beside it.
+deltasigma_adc: rtl layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim long/deltasigma_adc.toml deltasigma_adc --corner $$corner --out build/long/deltasigma_adc.$$corner & \
 	done; wait
 
 # Crossings of the ranges beyond the sign-off corners, for the shortest block benches

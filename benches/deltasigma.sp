@@ -68,11 +68,12 @@ clb busy 0 10f
 * The operating point of the converter does not converge, so the run starts from the
 * initial state (uic).
 .control
-save v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n)
+save v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
 tran 0.5n 13.2u 0 1n uic
 rusage all
-linearize v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n)
+linearize v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
 let state = v(xadc.xfront.r1p) - v(xadc.xfront.r1n)
-wrdata loop.txt v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) state v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(xadc.xfront.r1p) v(xadc.xfront.r1n)
+let reference = v(vrefp) - v(vrefn)
+wrdata loop.txt v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) state v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(xadc.xfront.r1p) v(xadc.xfront.r1n) reference
 .endc
 .end

@@ -165,8 +165,8 @@ proc post::wake {folder vddd release} {
 
 # DELTA-SIGMA TEST LOOP
 # Columns: time, cal, sb0, sb1, stage-2 comparators t20 to t25, the integrator state,
-# the feedback drives gf1, gf1_n, gf2, gf2_n, gf3, gf3_n and the outputs r1p, r1n, each
-# after its own time.
+# the feedback drives gf1, gf1_n, gf2, gf2_n, gf3, gf3_n, the outputs r1p, r1n and the
+# reference between the pins vrefp and vrefn, each after its own time.
 # The run starts on the clock fall that raises cal (precharge), and loop cycle k uses
 # the S bits set on the fall k periods later, read in the middle of that amplify phase.
 proc post::deltasigma {folder vddd} {
@@ -174,7 +174,7 @@ proc post::deltasigma {folder vddd} {
     variable vref
     variable vin_loop
     variable cs_over_cf
-    set rows [codes::read_table [file join $folder loop.txt] 36]
+    set rows [codes::read_table [file join $folder loop.txt] 38]
     set threshold [expr {0.5 * $vddd}]
     set rises [crossings $rows 1 $threshold rise]
     if {[llength $rises] != 1} {
@@ -206,14 +206,21 @@ proc post::deltasigma {folder vddd} {
     # Peak integrator output over the loop cycles. The amplify phase in which cal rises
     # still holds the last conversion sample on all eight halves, and in the precharge p1
     # the feedback halves are off the outputs, so neither is a loop cycle.
+    # The reference between the pins is averaged over the same cycles: the loop DAC step is
+    # that reference, and the decode takes it as vref.
     set swing 0.0
+    set sum 0.0
+    set count 0
     set first [expr {$begin + $period}]
     foreach row $rows {
         set time [lindex $row 0]
         if {$time >= $first && $time <= $end} {
             set swing [expr {max($swing, abs([lindex $row 19]))}]
+            set sum [expr {$sum + [lindex $row 37]}]
+            incr count
         }
     }
+    set reference [expr {$sum / $count}]
 
     # Boost of each feedback drive (gate less the output it follows) at loop cycles 5 and
     # 128, in the middle of the phase in which it conducts: A (gf1, gf2) in p2, B (gf3) in p1
@@ -227,7 +234,7 @@ proc post::deltasigma {folder vddd} {
         set change [expr {1e3 * ([lindex $boost 1] - [lindex $boost 0])}]
         if {abs($change) > abs($droop)} {set droop $change}
     }
-    return [list swing_v $swing decode_error_pct $error boost_droop_mv $droop]
+    return [list swing_v $swing decode_error_pct $error boost_droop_mv $droop reference_v $reference]
 }
 
 proc post::row_at {rows time} {

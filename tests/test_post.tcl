@@ -123,8 +123,10 @@ check wake_late_excursion [near $value 0.85 1e-6] $value
 
 # DELTA-SIGMA: an ideal loop with cs/cf = 1/3, cal raised on the clock fall at 250 ns
 # The feedback drives sit 1.1 V above their outputs; droops maps a drive (0 to 5) to the
-# change of its boost, in volts, from loop cycle 64 on.
-proc loop_record {path vin {swap 0} {start 250} {stop 13200} {spikes {9000 -0.4 200 0.45 270 0.6}} {droops {}}} {
+# change of its boost, in volts, from loop cycle 64 on. The reference between the pins is
+# 0.5 V outside the loop cycles and takes the values of references in turn, a cycle each,
+# in them.
+proc loop_record {path vin {swap 0} {start 250} {stop 13200} {spikes {9000 -0.4 200 0.45 270 0.6}} {droops {}} {references {0.49 0.494}}} {
     set x 0.0
     set levels {}
     set states {}
@@ -164,6 +166,11 @@ proc loop_record {path vin {swap 0} {start 250} {stop 13200} {spikes {9000 -0.4 
             lappend row $time [expr {($drive % 2 ? $outn : $outp) + $boost}]
         }
         lappend row $time $outp $time $outn
+        set reference 0.5
+        if {$cycle >= 1 && $cycle <= 128} {
+            set reference [lindex $references [expr {$cycle % [llength $references]}]]
+        }
+        lappend row $time $reference
         lappend lines [join $row " "]
     }
     write $path $lines
@@ -177,6 +184,10 @@ loop_record [file join $path loop.txt] 0.25 0 250 13200 {9000 -0.4 340 0.6 355 0
 lassign [post::deltasigma $path 1.2] - swing
 check loop_swing_first_cycle [expr {abs($swing - 0.45) < 1e-12}] $swing
 set result [post::deltasigma $path 1.2]
+check loop_reference_mean [near [dict get $result reference_v] 0.492 1e-5] [dict get $result reference_v]
+loop_record [file join $path loop.txt] 0.25 0 250 13200 {} {} {0.51 0.5}
+set reference [dict get [post::deltasigma $path 1.2] reference_v]
+check loop_reference_high [near $reference 0.505 1e-5] $reference
 check loop_no_droop [expr {abs([dict get $result boost_droop_mv]) < 1e-9}] $result
 loop_record [file join $path loop.txt] 0.25 0 250 13200 {} {1 -0.003 4 0.007}
 set droop [dict get [post::deltasigma $path 1.2] boost_droop_mv]
@@ -223,6 +234,10 @@ foreach line $lines {
 }
 write [file join $path loop.txt] $short
 check loop_early_fall [catch {post::deltasigma $path 1.2} message] $message
+set cut {}
+foreach line $lines {lappend cut [lrange $line 0 35]}
+write [file join $path loop.txt] $cut
+check loop_reference_missing [catch {post::deltasigma $path 1.2} message] $message
 write [file join $path loop.txt] {"0 0 0"}
 check loop_garbled [catch {post::deltasigma $path 1.2}]
 file delete [file join $path loop.txt]
