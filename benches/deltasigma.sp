@@ -48,7 +48,7 @@ rreq reqsrc calreq 50
 * reaches the same nodes as in the converter benches.
 .subckt loop vdd vddd vss vinp vinn vrefp vrefn vcm clk pd rstb calreq d0 d1 d2 d3 d4 d5 d6 d7 busy
 xfront vdd vddd vss vinp vinn vrefp vrefn vcm clk pd rstb calreq d0 d1 d2 d3 d4 d5 d6 d7 busy
-+ r2p r2n p1 p2 p1e p1eb p2eb vcmi ib3 vss vss vss vss vss vss vss vss vss front
++ r2p r2n p1 p2 p1e p1eb p2eb vcmi ib3 cal vss vss vss vss vss vss vss vss vss front
 xl3p r2p vss cap_cmim w=10u l=10u
 xl3n r2n vss cap_cmim w=10u l=10u
 xdiode3 ib3 ib3 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -68,12 +68,12 @@ clb busy 0 10f
 * The operating point of the converter does not converge, so the run starts from the
 * initial state (uic).
 .control
-save v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
+save v(xadc.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
 tran 0.5n 13.2u 0 1n uic
 rusage all
-linearize v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
+linearize v(xadc.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
 let state = v(xadc.xfront.r1p) - v(xadc.xfront.r1n)
 let reference = v(vrefp) - v(vrefn)
-wrdata loop.txt v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) state v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(xadc.xfront.r1p) v(xadc.xfront.r1n) reference
+wrdata loop.txt v(xadc.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) state v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(xadc.xfront.r1p) v(xadc.xfront.r1n) reference
 .endc
 .end

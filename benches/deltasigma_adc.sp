@@ -53,14 +53,15 @@ cl6 d6 0 10f
 cl7 d7 0 10f
 clb busy 0 10f
 
-* The table is the one of the loop bench, with the reference between the pins last.
+* The table is the one of the loop bench, with the reference between the pins last. cal is a
+* port of the front level, so it takes the name of the converter's net.
 .control
-save v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
+save v(xadc.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
 tran 0.5n 14u 0 1n uic
 rusage all
-linearize v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
+linearize v(xadc.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) v(xadc.xfront.r1p) v(xadc.xfront.r1n) v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(vrefp) v(vrefn)
 let state = v(xadc.xfront.r1p) - v(xadc.xfront.r1n)
 let reference = v(vrefp) - v(vrefn)
-wrdata loop.txt v(xadc.xfront.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) state v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(xadc.xfront.r1p) v(xadc.xfront.r1n) reference
+wrdata loop.txt v(xadc.cal) v(xadc.xfront.sb0) v(xadc.xfront.sb1) v(xadc.xfront.t20) v(xadc.xfront.t21) v(xadc.xfront.t22) v(xadc.xfront.t23) v(xadc.xfront.t24) v(xadc.xfront.t25) state v(xadc.xfront.xs1.xarray.gf1) v(xadc.xfront.xs1.xarray.gf1_n) v(xadc.xfront.xs1.xarray.gf2) v(xadc.xfront.xs1.xarray.gf2_n) v(xadc.xfront.xs1.xarray.gf3) v(xadc.xfront.xs1.xarray.gf3_n) v(xadc.xfront.r1p) v(xadc.xfront.r1n) reference
 .endc
 .end

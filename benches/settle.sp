@@ -65,7 +65,7 @@ xbias vdd 0 low ib1 ib2 ib3 vcmi bias
 
 * STAGE 1 AND ITS LOAD
 xs1 vdd 0 vinp vinn vrefp vrefn vcm vcmi ib1 r1p r1n p1 p2 p1e p1eb p2e low low low low low low t10 t11 t12 t13 t14 t15 stage1
-xs2 vdd 0 r1p r1n vrefp vrefn vcm vcmi ib2 r2p r2n p2 p1 p2e p2eb low t20 t21 t22 t23 t24 t25 stage
+xs2 vdd 0 r1p r1n vrefp vrefn vcm vcmi ib2 r2p r2n p2 p1 p2e p2eb low low t20 t21 t22 t23 t24 t25 stage
 xl2p r2p 0 cap_cmim w=10u l=10u
 xl2n r2n 0 cap_cmim w=10u l=10u
 xdiode3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

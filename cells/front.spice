@@ -2,7 +2,7 @@
 .include stage.spice
 
 .subckt front vdd vddd vss vinp vinn vrefp vrefn vcm clk pd rstb calreq d0 d1 d2 d3 d4 d5 d6 d7 busy
-+ r2p r2n p1 p2 p1e p1eb p2eb vcmi ib3 t30 t31 t32 t33 t34 t35 m0 m1 m2
++ r2p r2n p1 p2 p1e p1eb p2eb vcmi ib3 cal t30 t31 t32 t33 t34 t35 m0 m1 m2
 
 * CLOCK AND BIAS
 xclk vddd vss clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
@@ -19,7 +19,7 @@ xdeccmi vcmi vss cap_cmim w=36u l=36u ; 2 pF holds vcmi against the top-plate ki
 
 * STAGES 1 AND 2
 xs1 vdd vss vinp vinn vrefp vrefn vcm vcmi ib1 r1p r1n p1 p2 p1e p1eb p2e pd cal pre sb0 sb1 fb0 t10 t11 t12 t13 t14 t15 stage1
-xs2 vdd vss r1p r1n vrefp vrefn vcm vcmi ib2 r2p r2n p2 p1 p2e p2eb pd t20 t21 t22 t23 t24 t25 stage
+xs2 vdd vss r1p r1n vrefp vrefn vcm vcmi ib2 r2p r2n p2 p1 p2e p2eb pd pd t20 t21 t22 t23 t24 t25 stage
 cw_r1p r1p vss 30f ; wire estimate
 cw_r1n r1n vss 30f ; wire estimate
 cw_r2p r2p vss 30f ; wire estimate

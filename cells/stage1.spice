@@ -7,8 +7,8 @@ xamp vdd vss sumn sump outp outn vcm vcmi ib p1 p2 cal pd ota1
 * SUB-ADC
 * The loop DAC bits replace the decisions in calibration, so the comparators and their
 * ladder are held in power-down there. Only their pd inputs are gated, and the comparator
-* clock path is left as it is. The open ladder also halves the reference current, whose
-* drop in the source impedance shortens the loop's DAC step.
+* clock path is left as it is. An open ladder draws no current from the references, whose
+* drop across the source impedance would shorten the loop's DAC step.
 xcmpoff pdc pd cal vdd vss sg13g2_or2_1
 xladder vrefp vrefn r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 pdc ladder
 xcmp0 vdd vss vinp vinn r3 r13 p1eb t0 tn0 pdc comparator
