@@ -213,6 +213,11 @@ The changed plan of the stage-1 array and the test loop (alternating feedback dr
      - minor
      - Already so in the cell, whose pull-down is cascoded by an NMOS with its gate on vdd. Now written into the plan.
      - bootstrap cell (cascode)
+   * - 6
+     - In calibration three ladders drew 96 uA through each 50 ohm reference source, so the quarter-scale decode read +0.68 % at ff_hot.
+     - serious
+     - Mended. Stage 3 and flash sub-ADCs power down with cal.
+     - make deltasigma_adc
 
 
 Drawn stage-1 amplifier

@@ -42,6 +42,12 @@ if {$configs ne $known} {
     puts "FAIL sign-off: the configurations in signoff/ are $configs, and this script runs $known"
     incr failed
 }
+
+# The long runs stay outside CI, but their configurations must still read.
+foreach config [lsort [glob -nocomplain long/*.toml]] {
+    run_step "signoff validate $config" [list signoff validate $config]
+}
+
 run_step "signoff run stage1.toml" {signoff run signoff/stage1.toml}
 
 file mkdir build

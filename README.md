@@ -53,6 +53,16 @@ The converter with the extracted ota1 and every other cell schematic (signoff/ad
 | sndr_typical | sine.sndr_db | >= 42 dB | tt | 48.38 |
 | wake_near_threshold | wake.wake_us, -0.1985 V and -0.198 V differential DC | <= 1 us | ff_hot | 0.35 and 0.35 |
 
+The whole converter in the test loop, with stage 3 and the flash in place, the extracted ota1 and every other cell schematic, from a 100 ns supply ramp with rstb released at 150 ns and calreq raised at 530 ns (long/deltasigma_adc.toml, `make deltasigma_adc`, signoff sim on commit 83e343a, outside CI). Its rows are at ff_hot, and the other corners are printed beside them:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| deltasigma_adc_decode (project's own) | deltasigma_adc.decode_error_pct | +-0.5 %, ff_hot | +0.293 | 0.000 | +0.293 |
+| deltasigma_adc_reference (project's own) | deltasigma_adc.reference_v, mean over the 128 loop cycles | 0.4959 to 0.5 V, ff_hot | 0.4970 | 0.4972 | 0.4967 |
+| (no row) | deltasigma_adc.swing_v | | 0.241 | 0.254 | 0.223 |
+
+The reference row allows the decode 0.207 % of full scale for the reference drop, the 0.5 % row less one step (0.293 %) of the final state as stage 2 reads it. In calibration only stage 2's ladder draws reference current.
+
 ## Tools
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interface, Icarus Verilog 13, tclsh 8.6, gnuplot (for the plot of make sim), GNU make, Magic 8.3 for the layout, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The layout picture needs KLayout's Python module (`PYTHON_EXE`). `signoff` judges every row of the specification on the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, which CI prints.
@@ -62,10 +72,11 @@ The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus interf
 | Command | What it does |
 |---|---|
 | `make sim` | builds the digital block, runs the coherent 64-sample sine on the whole converter at the typical corner, prints its SNDR and plots its spectrum to doc/sine_fft_tt.png |
-| `make test` | what CI runs: the Tcl and SystemVerilog tests, the layout, then `signoff run` on each configuration of signoff/ (stage1.toml, then adc.toml with adc_drawn.toml beside it on four cores), then the open items, ending with a line `N passed, N failed` |
+| `make test` | what CI runs: the Tcl and SystemVerilog tests, the layout, `signoff validate` on each configuration of long/, then `signoff run` on each configuration of signoff/ (stage1.toml, then adc.toml with adc_drawn.toml beside it on four cores), then the open items, ending with a line `N passed, N failed` |
 | `make layout` | draws ota1 in Magic from layout/ota1.tcl into build/layout/ota1.gds, with the LVS schematic beside it; `signoff run signoff/stage1.toml` then checks it (DRC, LVS, extraction) |
 | `make doc/ota1_layout.png` | renders the layout picture of the documents |
 | `make deltasigma` | the 128-cycle test loop at tt, ss_cold and ff_hot, outside CI (about an hour of CPU a corner) |
+| `make deltasigma_adc` | the same loop in the whole converter with the extracted ota1, at tt, ss_cold and ff_hot, outside CI (about 45 CPU-minutes a corner) |
 | `make crossings` | the shortest block benches at the crossings of the specification's ranges, outside CI |
 
 `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one corner while designing.

@@ -98,13 +98,14 @@ Before the run the F halves are precharged for one p1. Both feedback drives are 
 
 with xN the final state that stage 2 reads.
 
-The DAC switches of G1 take the amplify phase gated by calb, so they stay open in calibration whatever the stage-1 latches hold. The six stage-1 comparators take no part in the loop, because the loop DAC bits replace their decisions in mdac1. They are held in power-down while cal is high, by a kit OR gate of pd and cal on their pd input in stage 1, and their ladder is opened by the same gate. Their clock input is not gated, so the comparator clock path of conversion is unchanged. The open ladder halves the reference current, whose drop across the reference source impedance shortens the loop DAC step (about 1.2 % with both ladders on at tt). After the run the ladder recovers as it does after a wake.
+The DAC switches of G1 take the amplify phase gated by calb, so they stay open in calibration whatever the stage-1 latches hold. The six stage-1 comparators take no part in the loop, because the loop DAC bits replace their decisions in mdac1. They are held in power-down while cal is high, by a kit OR gate of pd and cal on their pd input in stage 1, and their ladder is opened by the same gate. Their clock input is not gated, so the comparator clock path of conversion is unchanged. The comparators and ladders of stage 3 and the flash take no part in the loop either, and a second such gate at the top level holds them in power-down in the same way, on a power-down port of the stage level's sub-ADC, while stage 3's array and amplifier keep running. A comparator in power-down holds outp low and outn high, so stage 3's DAC halves sit on defined references and no reference switch pair conducts at once. In calibration only stage 2's ladder, whose comparators quantise the loop, draws current from the references: about 30 uA, whose drop across the two 50 ohm sources shortens the loop DAC step by about 0.6 %, 0.15 % of full scale in the decode of a quarter-scale input. With every ladder on, the three ladders beside stage 1's would shorten it by about 2 %. After the run the ladders recover as they do after a wake.
 
 ### Rules for the calibration still to be built
 
 - After any wake the converter converts at once with the last valid weights, or the nominal ones. An unfinished calibration resumes only when it is requested again, and a busy output shows a running calibration.
 - busy stays asserted until the code of the first sample taken after cal falls has left the digital block, so that no code made in calibration mode leaves unflagged.
 - The reference scaling r is estimated through stage 2's DAC and the back end, or after each comparator's offset has been cancelled, and the calibration draws include comparator offsets.
+- A calibration step that reads stage 2's residue through stage 3 and the flash needs their sub-ADCs on, so the sequencer drives their power-down gate from a signal of its own that is high only in loop cycles.
 - The test-loop decode removes the amplifier offset with a zero-input run or with runs of both input polarities.
 - Once stage 1 is drawn, a configuration of kind analog holds mdac1 with ota1 and repeats the settling and phase-margin rows at the same limits on the extracted netlist.
 

@@ -62,6 +62,16 @@ The stage-1 amplifier is drawn (Stage-1 layout). The converter with its extracti
 
 The second row puts the stage-1 residue about 19 mV above the +3Vref/8 threshold of stage 2 while the output common mode of stage 1 settles after the release. The extracted amplifier reads pm1_cal 59.5 degrees at ff_hot in the integration phase of the test loop, under the 60 degree row, so the converter's own configuration keeps the schematic of ota1.
 
+The whole converter in the test loop, with stage 3 and the flash in place, the extracted ota1 and every other cell schematic, is judged by long/deltasigma_adc.toml (`make deltasigma_adc`, outside CI). The run starts from a 100 ns supply ramp, releases rstb at 150 ns and raises calreq at 530 ns, so the digital block runs the loop at first power-up. Figures from signoff sim on commit 83e343a:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| deltasigma_adc_decode (project's own) | deltasigma_adc.decode_error_pct | +-0.5 %, ff_hot | +0.293 | 0.000 | +0.293 |
+| deltasigma_adc_reference (project's own) | deltasigma_adc.reference_v, mean over the 128 loop cycles | 0.4959 to 0.5 V, ff_hot | 0.4970 | 0.4972 | 0.4967 |
+| (no row) | deltasigma_adc.swing_v | | 0.241 | 0.254 | 0.223 |
+
+The decode takes the reference as 0.5 V. A reference short by dV moves the decode of a quarter-scale input by dV/2, so the reference row leaves the decode 0.207 % of full scale for it, the 0.5 % row less one step (0.293 %) of the final state as stage 2 reads it. In calibration only stage 2's ladder draws reference current, because the comparators and ladders of stages 1 and 3 and of the flash are held in power-down while cal is high.
+
 ## Crossings
 
 The shortest bench of each block was also run once outside CI, on the circuits and benches of commit c002782, at the crossings of the specification's ranges (`make crossings`, long/crossings.toml): fast and hot at the lowest supply (ff_hot_low: ff, 85 C, 1.08 V, fast passives), slow and cold MOS with fast passives (ss_cold_fastpassives), and fast and hot MOS with slow passives (ff_hot_slowpassives). The threshold error was run under mismatch with 16 samples at each crossing. Every row that was measured held on the schematic. At ff_hot_slowpassives the threshold search of the settling bench missed its trip point, so settling was not measured there (listed as open).
@@ -97,6 +107,7 @@ The whole converter holds about 2010 MOS devices and the test loop 1446. The who
 | adc_drawn: sine, each of 2 segments | 13.6 to 13.8 CPU-min | | |
 | adc_drawn: wake, each of 2 inputs | | | 6.5 to 6.6 CPU-min |
 | deltasigma (outside CI, 130.5 cycles, commit c002782) | 74 CPU-min | 78 CPU-min | 66 CPU-min |
+| deltasigma_adc (outside CI, 140 cycles, commit 83e343a, analysis time) | 43.6 CPU-min | 44.0 CPU-min | 40.9 CPU-min |
 
 The CI run took 23.6 minutes of wall time and 167 CPU-minutes (user time of the whole run), with signoff/adc_drawn.toml on four cores beside signoff/adc.toml. signoff/stage1.toml (DRC, LVS and extraction of ota1) took under a minute of it. On two cores the same run would need at least 84 minutes.
 

@@ -47,6 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Test-loop DAC step of +-1 read 24 % long.** In the loop runs on commit fd92dda a cycle with d = +1 moved the state at tt by -103 mV in place of -83 mV, while d = 0 gave the expected +83 mV, so the loop balanced 12 to 35 mV below its input and the decode read -2.3 % at tt. The extra 20 mV came in the p1 after each such cycle. At the fall of p2 the NAND drivers opened the DAC switches of the sampling halves one gate before the nand2b drive opened their top-plate switches. The opening NMOS kicked its bottom plate about 150 mV down, the PMOS about 15 mV, while the top plate still sat on the summing node. With d = 0 each side holds one of each and the kicks cancel. Fix: in calibration the sampling halves leave the summing node on the fall of p2e, 1.7 ns before p2 falls. On a short loop deck at tt a step of d = +1 then read -81 mV and the state held through p1 within 0.2 mV.
 - **Test-loop precharge incomplete.** The precharge shorted the stage-1 outputs through a 2 um NMOS and PMOS pair while the feedback plates followed the outputs. With the summing nodes on vcmi the amplifier runs open loop and holds the short off, so the state fell only from 0.5 V to 77 mV at tt and about 0.1 V at ss_cold, and x0 followed the conversion before the request. Fix: both feedback drives are off in the precharge, clamps put the feedback plates on vrefn on both sides, and drive B starts only once the top-plate switches have opened, so the feedback halves hold no differential charge whatever the amplifier does. The state implied by the first loop step on a short deck at tt is now 7 mV.
 - **Test-loop DAC step 1.3 % short.** The two ladders draw 60 uA from the references, so the plates of the sampling halves settled at 0.847 and 0.353 V behind the 50 ohm sources. The loop then reads Vref as 0.494 V, about 0.3 % of full scale in the decode of a quarter-scale input. Fix: stage 1's ladder opens with its comparators in calibration.
+- **Test-loop decode +0.68 % of full scale at ff_hot in the whole converter.** With only stage 1's ladder opened in calibration, the ladders of stage 2, stage 3 and the flash drew about 96 uA from vrefp through its 50 ohm source at ff_hot, and as much into vrefn, so the reference between the pins sat at 490.3 mV over the loop and the DAC step fell 1.9 % short of the 0.5 V that the decode takes. The loop bench had not shown it, because it replaces stage 3 and the flash by capacitor loads and so draws the current of one ladder. Fix: stage 3's comparators and ladder and the flash are held in power-down while cal is high, by a second OR gate of pd and cal at the top level, while stage 3's array and amplifier keep running. In the whole converter with the extracted ota1 (long/deltasigma_adc.toml, signoff sim on commits c27b12c and 83e343a) the decode at ff_hot went from +0.684 % to +0.293 % and the reference from 490.3 to 496.7 mV.
 - **Measures of source currents found no vector.** A `.meas` on `i(vvdd)` fails once the control section saves only some vectors. Fix: the power measures run in the control section.
 
 ## Benches
