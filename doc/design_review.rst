@@ -237,3 +237,8 @@ Drawn stage-1 amplifier
      - serious
      - Mended in the CMFB layout and the load replica.
      - adc_drawn.toml (sine at tt, wake at ff_hot)
+   * - 2
+     - The calibration-mode margin is read in the integration phase only. After p2e falls and in the hold phase it is under 60 degrees at ff_hot.
+     - serious
+     - Open. The documents name all three states.
+     - listed as open

@@ -30,7 +30,7 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 | settling | settle.settle_ns | <= 40 ns | 15.0 | 19.1 | 11.0 |
 | phase_margin | stb.pm1_deg | >= 60 deg | 65.2 | 68.1 | 64.0 |
 | phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 95.2 | 89.2 | 97.2 |
-| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 66.5 | 68.1 | 62.4 |
+| phase_margin_cal | stb.pm1_cal_deg, integration phase of the test loop | >= 60 deg | 66.5 | 68.1 | 62.4 |
 | phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 65.1 | 70.2 | 63.6 |
 | phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 74.2 | 79.6 | 72.0 |
 | wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
@@ -44,7 +44,7 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 | feedback_boost_droop (project's own) | deltasigma.boost_droop_mv, cycles 5 to 128 | +-5 mV | +0.57 | -1.93 | +1.35 |
 | model_agreement, calibrated_sndr, logic and flow rows | | | not built yet | | |
 
-The test-loop figures come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, with the same loop bench. The common-mode feedback of ota1 has changed since (Design failures, section Layout), and the loop has not been run again. The phase margins come from the loop-gain bench on the stage cells, which reads them 1 to 3 degrees below the replica bench of earlier runs, and pm1_cm 13 to 16 degrees above it. They meet their rows at every corner, but the loop costs 66 to 78 CPU-minutes a corner, so CI does not run it and its rows stay open. ota1 is drawn and passes DRC and LVS (signoff/stage1.toml, run in CI). Its extraction misses the calibration-mode phase margin at ff_hot (Stage-1 layout notes), so the converter's own configuration still uses its schematic, and a second configuration, signoff/adc_drawn.toml, runs the converter with the extracted ota1 for the sine at tt and for a wake at ff_hot next to a stage-2 threshold (table below). The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
+The test-loop figures come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, with the same loop bench. The common-mode feedback of ota1 has changed since (Design failures, section Layout), and that bench has not been run again. Its rows are met at every corner, but the loop costs 66 to 78 CPU-minutes a corner, so CI does not run it and its rows stay open. The phase margins come from the loop-gain bench on the stage cells, which reads them 1 to 3 degrees below the replica bench of earlier runs, and pm1_cm 13 to 16 degrees above it. pm1_cal is read in the integration phase of the test loop, with the S halves on the summing node and the loop DAC at zero. After p2e falls (S halves off, drive A alone) and in the hold phase of calibration (p1 with cal high, drive B alone) the feedback factor is larger, and there the margin is under 60 degrees at ff_hot, with the schematic of ota1 and with the drawn one. No bench reads those two states yet, so the row is met as measured while the specification's margin is not held in every state (listed as open). ota1 is drawn and passes DRC and LVS (signoff/stage1.toml, run in CI). The drawn ota1 misses the calibration-mode margin at ff_hot in all three states (Stage-1 layout notes), so the converter's own configuration still uses its schematic, and a second configuration, signoff/adc_drawn.toml, runs the converter with the extracted ota1 for the sine at tt and for a wake at ff_hot next to a stage-2 threshold (table below). The model, the calibration and the logic flow are not built yet. Everything that is unmet or not built is listed in signoff/pending.
 
 The converter with the extracted ota1 and every other cell schematic (signoff/adc_drawn.toml, same CI run):
 

@@ -31,7 +31,7 @@ All figures are from the schematic with estimated wire loads, made by `signoff r
 | settling | settle.settle_ns | <= 40 ns | 15.0 | 19.1 | 11.0 |
 | phase_margin | stb.pm1_deg | >= 60 deg | 65.2 | 68.1 | 64.0 |
 | phase_margin_cm | stb.pm1_cm_deg | >= 45 deg | 95.2 | 89.2 | 97.2 |
-| phase_margin_cal | stb.pm1_cal_deg | >= 60 deg | 66.5 | 68.1 | 62.4 |
+| phase_margin_cal | stb.pm1_cal_deg, integration phase of the test loop | >= 60 deg | 66.5 | 68.1 | 62.4 |
 | phase_margin_stage2 | stb.pm2_deg | >= 60 deg | 65.1 | 70.2 | 63.6 |
 | phase_margin_stage3 | stb.pm3_deg | >= 60 deg | 74.2 | 79.6 | 72.0 |
 | wake | wake.wake_us | <= 1 us | 0.35 | 0.85 | 0.35 |
@@ -47,6 +47,8 @@ All figures are from the schematic with estimated wire loads, made by `signoff r
 
 At ss_cold the sine keeps 2.7 dB to its row. Its two largest errors, 3.3 LSB, are the first kept sample of each segment, both at an extreme of the record and converted 550 ns after the start from zero charge, while the common-mode loops of stages 1 and 2 are still settling at ss_cold (listed as open). The settling figure is the worse of a full-scale step and a decision that changes at the +Vref/8 threshold, and the full-scale step sets it at every corner.
 
+pm1_cal is read in the integration phase of the test loop, with the S halves on the summing node and the loop DAC at zero. After p2e falls (S halves off, drive A alone) and in the hold phase of calibration (p1 with cal high, drive B alone) the feedback factor is larger, and there the margin is under 60 degrees at ff_hot, with the schematic of ota1 and with the drawn one. No bench reads those two states yet, so the row is met as measured while the specification's margin is not held in every state (listed as open).
+
 The decode error of the test loop is one step of the final state as stage 2 reads it (0.293 % of full scale), or none. After four cycles the loop settles into the DAC pattern 0, +1 for the quarter-scale input, and its mean level is exactly 0.5 at every corner. The error of 12 to 35 mV in the first runs came mostly from the order of the DAC and top-plate switches, with the precharge and the reference drop adding to it (Design failures, section Whole converter).
 
 The spectrum of the sine at the typical corner, from the same CI run:
@@ -60,7 +62,7 @@ The stage-1 amplifier is drawn (Stage-1 layout). The converter with its extracti
 | sndr_typical | sine.sndr_db | >= 42 dB | tt | 48.38 |
 | wake_near_threshold | wake.wake_us, -0.1985 V and -0.198 V differential DC | <= 1 us | ff_hot | 0.35 and 0.35 |
 
-The second row puts the stage-1 residue about 19 mV above the +3Vref/8 threshold of stage 2 while the output common mode of stage 1 settles after the release. The extracted amplifier reads pm1_cal 59.5 degrees at ff_hot in the integration phase of the test loop, under the 60 degree row, so the converter's own configuration keeps the schematic of ota1.
+The second row puts the stage-1 residue about 19 mV above the +3Vref/8 threshold of stage 2 while the output common mode of stage 1 settles after the release. The drawn ota1 misses the calibration-mode margin at ff_hot in the integration phase of the test loop (pm1_cal 59.5 degrees, extracted, signoff sim on commit 7e279e7), after p2e falls and in the hold phase of calibration, so the converter's own configuration keeps the schematic of ota1.
 
 The whole converter in the test loop, with stage 3 and the flash in place, the extracted ota1 and every other cell schematic, is judged by long/deltasigma_adc.toml (`make deltasigma_adc`, outside CI). The run starts from a 100 ns supply ramp, releases rstb at 150 ns and raises calreq at 530 ns, so the digital block runs the loop at first power-up. Figures from signoff sim on commit 83e343a:
 

@@ -65,5 +65,5 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Extracted phase margin 58.8 degrees at tt.** The first cut of ota1 put the Metal4 risers of o1p and o1n side by side over about 100 um, and those of outn and ctrl too, which added 19 fF between o1p and o1n and 26 fF between outn and ctrl. Fix: the risers of p-side nets mirror their n-side twins about the centre line, with a supply or bias riser between two signal risers, now 63.2 degrees at tt.
 - **V2.b and M2.b at the tap ties.** A tie from the tap strip every 4 um landed on the tap net's track within 0.2 um of a device stub of the same net. Fix: a tie closer than 0.6 um to such a stub moves onto it.
 - **EXTBlock over half the cell.** Magic reads a MASKHINTS property in the current units, so values written in internal units drew a block about 200 times too large. Fix: the values are written in microns.
-- **Calibration-mode margin 56.6 degrees and common-mode margin 54.1 degrees at ss_cold, extracted.** The schematic gives 73.8 and 75.5. Grounded wiring capacitance explains about half of the calibration-mode loss, and the coupling of ctrl to the outputs the common-mode loss (Stage-1 layout, section Results). Not yet mended, and listed as open.
+- **Calibration-mode margin 56.6 degrees and common-mode margin 54.1 degrees at ss_cold, extracted (drawing of commit bbe631e).** The schematic of that commit gave 73.8 and 75.5. Grounded wiring capacitance explained about half of the calibration-mode loss, and the coupling of ctrl to the outputs the common-mode loss. The drawing of commit 7e279e7 reads 61.6 and 77.9 at ss_cold but misses the calibration-mode margin at ff_hot (Stage-1 layout, section Results), listed as open.
 - **Output common mode of the drawn ota1 100 to 140 mV above vcm.** With the drawn ota1 in the converter the sine read 35.94 dB at tt and a wake at ff_hot took 1.05 us, because the stage-2 comparators' thresholds follow the common mode of their signal pair. Both common-mode loops of ota1 store their level on floating nodes: g1 with the refresh plates e1p and e1n, and ctrl with bp and bn. The drawing ran these plates' risers beside clock risers and refresh plates, so charge coupled in while a plate floated stayed as an offset. It also gave e1p and e1n 15 to 18 fF of wiring, which carries the 20 to 35 mV by which the refresh level vr1 sat above g1 into the first-stage common mode, and the second stage turns a first-stage offset into about 1.5 times as much at the output. Fix: the CMFB capacitors moved under the logic, with their tracks above them and the floating plates as top plates. The risers were reordered so that the floating nodes neighbour only each other and supply or bias nets, with bp and bn at twice the pitch. The load replica xmd1 is fed by two tail fingers and sized so that vr1 meets g1 within a few mV (the schematic now writes xm3 to xm6 with their drawn fingers, whose narrow-width behaviour the replica must follow). The first-stage CMFB switches are 1.5 um wide, since at ss_cold their gates clear the switched levels by less than a threshold and the refresh did not complete within a phase. Two other repairs were tried and dropped. A replica of the output branch as the refresh level of the output CMFB was sampled in p1 while the first-stage common mode differed between phases by 28 mV, and its narrow devices ran 40 % weaker than xm5. A refresh cap that discharges onto g1 (an integrating loop) oscillated from cycle to cycle in the extracted cell (first-stage common mode 0.42 V and 0.37 V in alternate cycles at ff_hot), where the plate parasitic about doubles the charge that each cycle moves. With the extracted ota1 the sine now reads 48.38 dB at tt and the wake 0.35 us at ff_hot with either input, and in scratch runs of the settling deck with a DC input (not kept in the project) the stage-1 output common mode at the end of the amplify phase lies 20 mV below to 31 mV above vcm (ss_cold to ff_hot, extracted ota1). The extracted settling at ss_cold went from 39.5 ns to 24.1 ns.

@@ -53,7 +53,7 @@ The loop-gain and settling benches were run by `signoff sim` at each corner, onc
 | stb.pm1_cal_deg | >= 60 deg | 66.5 | 63.6 | 68.1 | 61.6 | 62.4 | 59.5 |
 | settle.settle_ns | <= 40 ns | 15.0 | 15.5 | 19.1 | 24.1 | 11.0 | 14.3 |
 
-The extracted ota1 misses the calibration-mode margin at ff_hot. pm1_cal is read in the integration phase of the test loop only. It is not used by the converter's own configuration yet, and the converter with the drawn ota1 is judged by signoff/adc_drawn.toml.
+The drawn ota1 (the layout of commit 7e279e7, unchanged since) misses the calibration-mode margin at ff_hot in each state of the loop. The loop-gain bench reads pm1_cal in the integration phase, with the S halves on the summing node and the loop DAC at zero, where it gives 59.5 degrees. After p2e falls (S halves off, drive A alone) and in the hold phase of calibration (p1 with cal high, drive B alone) the feedback factor is larger and the margin lower, under 60 degrees at ff_hot with the schematic of ota1 as well. No bench reads those two states yet (listed as open). The drawn ota1 is therefore not used by the converter's own configuration, and the converter with it is judged by signoff/adc_drawn.toml.
 
 ## Kit notes
 
