@@ -20,12 +20,12 @@ The design is described in doc/architecture.md, the review of its plan in doc/de
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 7e279e7 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
+Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 50b7886 (the circuits and benches of this commit), except the test loop, which runs outside CI. The datasheet has the full table and the CPU time of every bench.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | sndr_typical | sine.sndr_db | >= 42 dB, tt | 47.93 |  |  |
-| sndr | sine.sndr_db | >= 38 dB | 47.93 | 40.67 | 47.80 |
+| sndr | sine.sndr_db | >= 38 dB | 47.93 | 41.06 | 47.93 |
 | power | sine.power_mw | <= 2.5 mW, tt | 1.06 |  |  |
 | settling | settle.settle_ns | <= 40 ns | 15.0 | 19.1 | 11.0 |
 | phase_margin | stb.pm1_deg | >= 60 deg | 65.2 | 68.1 | 64.0 |

@@ -21,12 +21,12 @@ The converter is an 8-bit, 10 MS/s pipeline ADC with three 2.5-bit stages and a 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 7e279e7 (the circuits and benches of this commit). Nothing is extracted in these rows. The test-loop rows come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, because the loop runs outside CI. They are met at every corner but not signed off, since CI does not run them. The common-mode feedback of ota1 has changed since, and the loop has not been run again.
+All figures are from the schematic with estimated wire loads, made by `signoff run signoff/adc.toml` in a run of .ci/run on a clean clone of commit 50b7886 (the circuits and benches of this commit). Nothing is extracted in these rows. The test-loop rows come from runs of long/deltasigma.toml (`make deltasigma`) on commit c002782, because the loop runs outside CI. They are met at every corner but not signed off, since CI does not run them. The common-mode feedback of ota1 has changed since, and the loop has not been run again.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | sndr_typical | sine.sndr_db | >= 42 dB, tt | 47.93 |  |  |
-| sndr | sine.sndr_db | >= 38 dB | 47.93 | 40.67 | 47.80 |
+| sndr | sine.sndr_db | >= 38 dB | 47.93 | 41.06 | 47.93 |
 | power | sine.power_mw | <= 2.5 mW, tt | 1.06 |  |  |
 | settling | settle.settle_ns | <= 40 ns | 15.0 | 19.1 | 11.0 |
 | phase_margin | stb.pm1_deg | >= 60 deg | 65.2 | 68.1 | 64.0 |
@@ -94,24 +94,23 @@ The test loop has not been run at the crossings. The common-mode feedback of ota
 
 ## CPU time
 
-The whole converter holds about 2010 MOS devices and the test loop 1446. The whole-converter decks run with trapezoidal integration, a 1 ns step limit and KLU, the block benches with gear, reltol 1e-3 and KLU (simulation-cost notes). The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit 7e279e7, on an otherwise idle 8-core machine.
+The whole converter holds about 2010 MOS devices and the test loop 1446. The whole-converter decks run with trapezoidal integration, a 1 ns step limit and KLU, the block benches with gear, reltol 1e-3 and KLU (simulation-cost notes). The CPU minutes below were read from the process table every 20 s during the run of .ci/run on a clean clone of commit 50b7886, on an otherwise idle 8-core machine. The process table does not name the corner of a sine segment, so the eight segments of both configurations are given as one range.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sine, each of 2 segments (39.5 cycles) | 12.8 to 13.0 CPU-min | 13.4 to 13.9 CPU-min | 12.4 to 12.7 CPU-min |
-| wake (17.5 cycles, reltol 5e-4) | 6.5 CPU-min | 6.9 CPU-min | 5.7 CPU-min |
-| settle (full-scale and threshold cases) | 6.1 CPU-min | 6.4 CPU-min | 5.9 CPU-min |
-| powerdown | | | 0.6 CPU-min |
-| startup | 0.1 CPU-min | under 0.1 CPU-min | 0.1 CPU-min |
-| stb (stage cells) | 1.2 CPU-min | 1.4 CPU-min | 1.3 CPU-min |
+| sine, each of 2 segments (39.5 cycles), and adc_drawn's sine at tt | 11.9 to 13.4 CPU-min | 11.9 to 13.4 CPU-min | 11.9 to 13.4 CPU-min |
+| wake (17.5 cycles, reltol 5e-4) | 6.2 CPU-min | 6.8 CPU-min | 5.8 CPU-min |
+| settle (full-scale and threshold cases) | 5.7 CPU-min | 6.0 CPU-min | 5.6 CPU-min |
+| powerdown | | | 0.5 CPU-min |
+| startup | under 0.1 CPU-min | 0.1 CPU-min | under 0.1 CPU-min |
+| stb (stage cells) | 1.0 CPU-min | 1.2 CPU-min | 1.3 CPU-min |
 | offset, each of 16 samples | under 0.1 CPU-min | | |
-| planted fault, stb at each corner | 0.8 CPU-min | 0.8 CPU-min | 0.8 CPU-min |
-| adc_drawn: sine, each of 2 segments | 13.6 to 13.8 CPU-min | | |
-| adc_drawn: wake, each of 2 inputs | | | 6.5 to 6.6 CPU-min |
+| planted fault, stb at each corner | 0.5 CPU-min | 0.8 CPU-min | 0.8 CPU-min |
+| adc_drawn: wake, each of 2 inputs | | | 6.2 CPU-min |
 | deltasigma (outside CI, 130.5 cycles, commit c002782) | 74 CPU-min | 78 CPU-min | 66 CPU-min |
 | deltasigma_adc (outside CI, 140 cycles, commit 83e343a, analysis time) | 43.6 CPU-min | 44.0 CPU-min | 40.9 CPU-min |
 
-The CI run took 23.6 minutes of wall time and 167 CPU-minutes (user time of the whole run), with signoff/adc_drawn.toml on four cores beside signoff/adc.toml. signoff/stage1.toml (DRC, LVS and extraction of ota1) took under a minute of it. On two cores the same run would need at least 84 minutes.
+The CI run took 21.9 minutes of wall time and 162 CPU-minutes (user time of the whole run), with signoff/adc_drawn.toml on four cores beside signoff/adc.toml. signoff/stage1.toml (DRC, LVS and extraction of ota1) took under a minute of it. On two cores the same run would need at least 81 minutes.
 
 ## Notes
 
