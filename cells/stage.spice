@@ -5,7 +5,7 @@ xarray vdd vss vinp vinn vrefp vrefn vcmi sump sumn outp outn t0 t1 t2 t3 t4 t5 
 xamp vdd vss sumn sump outp outn vcm vcmi ib ps pa pd ota23
 
 * SUB-ADC
-* pdq holds the ladder open and the comparators in power-down, apart from pd, which holds
+* pdq holds the ladder open and the comparators in power-down, separately from pd, which holds
 * the array and the amplifier.
 xladder vrefp vrefn r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 pdq ladder
 xcmp0 vdd vss vinp vinn r3 r13 pseb t0 tn0 pdq comparator
